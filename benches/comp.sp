@@ -1,0 +1,131 @@
+Comparator delay against the threshold tap
+
+* supplies
+vsup vdd 0 {vdd}
+vdut vddc 0 {vdd}
+vnob vddn 0 {vdd}
+
+* bias generator, 12 uA into four mirror units with their cascodes
+ibias vgp 0 12u
+xr0 nr0 vgp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+xr1 nr1 vgp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+xr2 nr2 vgp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+xr3 nr3 vgp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+xc0 vgp vgc nr0 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+xc1 vgp vgc nr1 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+xc2 vgp vgc nr2 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+xc3 vgp vgc nr3 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+icasc vgc 0 3u
+xcd vgc vgc vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.44 as=0.44 pd=3.58 ps=3.58 nf=1
+
+* ramp node, emptied after each crossing
+* Periods of 100 ns cross taps 2, 66 and 113, then tap 66 again from a stiff source.
+vramp rampsrc 0 pwl(0 0 20n 0 30n 0.06 31n 0 120n 0 182n 0.372 183n 0 220n 0 315n 0.57 316n 0 320n 0 382n 0.372 383n 0)
+rramp rampsrc ramp 1k
+cramp ramp 0 2p
+
+* threshold taps of a 30 kOhm string, each behind its own Thevenin resistance, one a period
+vt2 t2 0 0.009375
+rt2 t2 t2r 461
+vt66 t66 0 0.309375
+rt66 t66 t66r 7.49k
+vt113 t113 0 0.5296875
+rt113 t113 t113r 3.10k
+vts tstiff 0 0.309375
+vc2 c2 0 pwl(0 1 110n 1 110.1n 0)
+vc66 c66 0 pwl(0 0 110n 0 110.1n 1 210n 1 210.1n 0)
+vc113 c113 0 pwl(0 0 210n 0 210.1n 1 317n 1 317.1n 0)
+vcs cs 0 pwl(0 0 317n 0 317.1n 1)
+s2 t2r vth c2 0 swtap
+s66 t66r vth c66 0 swtap
+s113 t113r vth c113 0 swtap
+sst tstiff vth cs 0 swtap
+.model swtap sw vt=0.5 vh=0.1 ron=1 roff=1e12
+cth vth 0 0.1p
+
+* device under test and its load
+xdut vddc 0 ramp vth vgp vgc fire nepramp_comp
+xload fire vdd 0 0 vdd vdd nload sky130_fd_sc_hd__nand2_1
+cfire fire 0 5f
+
+* copy with no bias current
+xnob vddn 0 ramp tapn vddn vgc firen nepramp_comp
+vtapn tapn 0 0.2
+xloadn firen vdd 0 0 vdd vdd nloadn sky130_fd_sc_hd__nand2_1
+cfiren firen 0 5f
+
+.csparam vhalf = {vdd/2}
+
+.control
+set num_threads=1
+save v(ramp) v(vth) v(fire) v(firen) v(vgp) v(vgc) i(vdut)
+tran 10p 420n 0 20p
+
+* crossings of the ramp through each unloaded tap, and fire's rising edges
+let tc1 = -1
+let tc2 = -1
+let tc3 = -1
+let tc4 = -1
+let tf1 = -1
+let tf2 = -1
+let tf3 = -1
+let tf4 = -1
+meas tran tc1 when v(ramp)=0.009375 rise=1 td=15n
+meas tran tc2 when v(ramp)=0.309375 rise=1 td=115n
+meas tran tc3 when v(ramp)=0.5296875 rise=1 td=215n
+meas tran tc4 when v(ramp)=0.309375 rise=1 td=321n
+meas tran tf1 when v(fire)=vhalf rise=1 td=15n
+meas tran tf2 when v(fire)=vhalf rise=1 td=115n
+meas tran tf3 when v(fire)=vhalf rise=1 td=215n
+meas tran tf4 when v(fire)=vhalf rise=1 td=321n
+let ok = tc1 gt 0 and tc2 gt 0 and tc3 gt 0 and tc4 gt 0 and tf1 gt 0 and tf2 gt 0 and tf3 gt 0 and tf4 gt 0
+if ok = 0
+  echo "error: a crossing or a fire edge is missing"
+  quit 1
+end
+
+* delays and their spread over the taps
+let d2 = (tf1 - tc1) * 1e9
+let d66 = (tf2 - tc2) * 1e9
+let d113 = (tf3 - tc3) * 1e9
+let d66s = (tf4 - tc4) * 1e9
+let dmax = max(d2, max(d66, d113))
+let dmin = min(d2, min(d66, d113))
+echo "delay_ns_tap2 = $&d2"
+echo "delay_ns_tap66 = $&d66"
+echo "delay_ns_tap113 = $&d113"
+let spread = (dmax - dmin) * 1e3
+echo "delay_spread_ps = $&spread"
+echo "delay_ns_tap66_stiff = $&d66s"
+
+* effective vth-side capacitance from the mid-scale source
+let cin = (d66 - d66s) * 1e-9 / 7.49e3 * 1e15
+let bow = (d66 - d66s) / 0.78125
+echo "vth_cin_ff = $&cin"
+echo "vth_bow_lsb = $&bow"
+
+* fire cleared before each ramp
+meas tran fl2 find v(fire) at=115n
+meas tran fl3 find v(fire) at=215n
+meas tran fl4 find v(fire) at=319.5n
+let flmax = max(fl2, max(fl3, fl4))
+echo "fire_idle_v = $&flmax"
+
+* supply current over the mid-scale period
+meas tran iavg avg i(vdut) from=110n to=210n
+let supply = -iavg * 1e6
+echo "supply_ua = $&supply"
+
+* copy with no bias
+meas tran nobias max v(firen) from=5n to=420n
+echo "nobias_fire_v = $&nobias"
+
+* kick on vgp when the ramp empties from tap 113
+meas tran vgp0 find v(vgp) at=305n
+meas tran vgphi max v(vgp) from=305n to=330n
+meas tran vgplo min v(vgp) from=305n to=330n
+let kick = max(vgphi - vgp0, vgp0 - vgplo) * 1e3
+echo "vgp_kick_mv = $&kick"
+.endc
+
+.end

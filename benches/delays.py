@@ -1,0 +1,277 @@
+"""Channel delays from a transient record"""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+PERIOD = 100e-9
+LSB = PERIOD / 128
+START = 3.0e-6
+CODE_BITS = 7
+
+
+class RecordError(Exception):
+    pass
+
+
+def load(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"no record {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise RecordError(f"record {path} is empty")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise RecordError(f"record {path} has a line that is not numbers: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise RecordError(f"record {path} has {data.shape} values for {len(names)} names")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise RecordError(f"record {path} has time that runs backwards")
+    columns = {}
+    for index, name in enumerate(names):
+        key = re.sub(r"^v\((.*)\)$", r"\1", name)
+        columns[key] = data[:, index]
+    columns["time"] = data[:, 0]
+    for needed in ["clk", "out"] + [f"code{bit}" for bit in range(CODE_BITS)]:
+        if needed not in columns:
+            raise RecordError(f"record {path} lacks {needed}")
+    return columns
+
+
+def crossings(time, value, level, rising=True):
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def periods(columns, start=START):
+    """One row per clock period after start: edge time, code in force, out rising edges, x average."""
+    time = columns["time"]
+    half = 0.5 * np.max(columns["clk"])
+    edges = crossings(time, columns["clk"], half)
+    outs = crossings(time, columns["out"], half)
+    if len(edges) < 3:
+        raise RecordError("fewer than three clock edges in the record")
+    sampled = []
+    for edge in edges:
+        code = 0
+        for bit in range(CODE_BITS):
+            if np.interp(edge, time, columns[f"code{bit}"]) > half:
+                code |= 1 << bit
+        sampled.append(code)
+    rows = []
+    for index in range(1, len(edges) - 1):
+        edge, following = edges[index], edges[index + 1]
+        if edge < start:
+            continue
+        inside = outs[(outs >= edge) & (outs < following)]
+        row = {"edge": edge, "code": min(sampled[index - 1], 111), "out_edges": len(inside),
+               "delay": inside[0] - edge if len(inside) else None}
+        if "xchan.x" in columns:
+            window = (time >= edge) & (time <= following)
+            if np.count_nonzero(window) > 2:
+                row["x_mean"] = np.trapezoid(columns["xchan.x"][window], time[window]) / (following - edge)
+        rows.append(row)
+    if not rows:
+        raise RecordError(f"no whole clock period after {start * 1e6:.2f} us")
+    return rows
+
+
+def code_delays(rows):
+    delays = {}
+    for row in rows:
+        if row["delay"] is not None:
+            delays.setdefault(row["code"], []).append(row["delay"])
+    return {code: float(np.mean(values)) for code, values in delays.items()}
+
+
+def require(delays, codes):
+    missing = [code for code in codes if code not in delays]
+    if missing:
+        raise RecordError(f"no measured delay at codes {missing}")
+
+
+def settle_error_pct(rows):
+    means = [row["x_mean"] for row in rows if "x_mean" in row]
+    if len(means) < 2:
+        raise RecordError("no x record for the settling error")
+    return abs(means[0] - means[-1]) / abs(means[-1]) * 100
+
+
+def bad_periods(rows):
+    return sum(1 for row in rows if row["out_edges"] != 1)
+
+
+def reset_memory_lsb(rows):
+    """How far code 0 and code 111 move when the period before ran code 111, in LSB."""
+    after = {0: [], 111: []}
+    before = {0: [], 111: []}
+    for previous, row in zip(rows, rows[1:]):
+        if row["delay"] is None or previous["delay"] is None or row["code"] not in after:
+            continue
+        (after if previous["code"] == 111 else before)[row["code"]].append(row["delay"])
+    first_zero = rows[0]["delay"] if rows[0]["code"] == 0 else None
+    if first_zero is not None:
+        before[0].append(first_zero)
+    if not all(after[code] and before[code] for code in (0, 111)):
+        raise RecordError("the sequence lacks code 0 or code 111 both after code 111 and after another code")
+    return max(abs(np.mean(after[code]) - np.mean(before[code])) / LSB for code in (0, 111))
+
+
+def function_figures(rows):
+    delays = code_delays(rows)
+    require(delays, [0])
+    worst = 0.0
+    for code, delay in delays.items():
+        worst = max(worst, abs(delay - delays[0] - code * LSB) / LSB)
+    return {"worst_error_lsb": worst, "bad_periods": bad_periods(rows), "inl_lsb": inl_lsb(delays),
+            "delay_code0_ns": delays[0] * 1e9, "reset_memory_lsb": reset_memory_lsb(rows)}
+
+
+def inl_lsb(delays):
+    """Greatest distance from the straight line through the first and last code, in that line's LSB."""
+    codes = sorted(delays)
+    if len(codes) < 3:
+        raise RecordError("INL needs at least three codes")
+    first, last = codes[0], codes[-1]
+    step = (delays[last] - delays[first]) / (last - first)
+    return max(abs(delays[code] - delays[first] - (code - first) * step) / step for code in codes)
+
+
+def gain_error_pct(delays):
+    require(delays, [16, 96])
+    slope = (delays[96] - delays[16]) / 80
+    return (slope / LSB - 1) * 100
+
+
+def dnl_figures(rows):
+    delays = code_delays(rows)
+    require(delays, list(range(0, 112)))
+    step = (delays[111] - delays[0]) / 111
+    dnl = [abs((delays[code] - delays[code - 1]) / step - 1) for code in range(1, 112)]
+    return {"max_dnl_lsb": max(dnl), "inl_lsb": inl_lsb(delays), "bad_periods": bad_periods(rows)}
+
+
+def code_delay(rows, code):
+    delays = code_delays(rows)
+    require(delays, [code])
+    return delays[code]
+
+
+def cpu_per_us(log_text, simulated_us):
+    match = re.findall(r"Total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)", log_text)
+    if not match:
+        return None
+    return sum(float(value) for value in match) / simulated_us
+
+
+def emit(figures, out=sys.stdout):
+    for name, value in figures.items():
+        out.write(f"{name} = {value:.6g}\n")
+
+
+def restart_figures(columns, stop, restart, tolerance=2e-9, runt=5e-9):
+    """Out edges from zero bias and across a clock stop, judged against the settled delay."""
+    time = columns["time"]
+    half = 0.5 * np.max(columns["clk"])
+    edges = crossings(time, columns["clk"], half)
+    rises = crossings(time, columns["out"], half)
+    falls = crossings(time, columns["out"], half, rising=False)
+    if len(edges) < 20 or len(rises) < 10:
+        raise RecordError("too few clock or out edges for a restart record")
+    delays_ = []
+    for rise in rises:
+        before = edges[edges <= rise]
+        delays_.append(rise - before[-1] if len(before) and rise - before[-1] < PERIOD else None)
+    settled = [delay for delay in delays_[-10:] if delay is not None]
+    if len(settled) < 10:
+        raise RecordError("the last ten out edges do not follow clock edges")
+    reference = float(np.median(settled))
+    good = [delay is not None and abs(delay - reference) <= tolerance for delay in delays_]
+    widths = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if len(after):
+            widths.append(after[0] - rise)
+    good_times = rises[np.array(good)]
+    after_restart = good_times[good_times > restart]
+    if not len(after_restart):
+        raise RecordError("no good out edge after the clock restarts")
+    return {
+        "false_edges": sum(1 for flag in good if not flag),
+        "runt_pulses": sum(1 for width in widths if width < runt),
+        "edges_in_stop": int(np.count_nonzero((rises > stop) & (rises < restart))),
+        "first_good_us": good_times[0] * 1e6,
+        "recover_us": (after_restart[0] - restart) * 1e6,
+        "settled_delay_ns": reference * 1e9,
+    }
+
+
+SINGLE_RECORD = {
+    "func": function_figures,
+    "gain": lambda rows: {"error_pct": gain_error_pct(code_delays(rows)), "bad_periods": bad_periods(rows)},
+    "dnl": dnl_figures,
+    "mismatch": lambda rows: {"delay_96_ns": code_delay(rows, 96) * 1e9, "bad_periods": bad_periods(rows)},
+}
+
+
+def figures_for(mode, folder, stop=None, restart=None):
+    folder = Path(folder)
+    if mode in SINGLE_RECORD:
+        rows = periods(load(folder / "edges.txt"))
+        figures = SINGLE_RECORD[mode](rows)
+        figures["settle_error_pct"] = settle_error_pct(rows)
+    elif mode in ("drift", "supply"):
+        low_rows = periods(load(folder / "edges_low.txt"))
+        high_rows = periods(load(folder / "edges_high.txt"))
+        low, high = code_delay(low_rows, 64), code_delay(high_rows, 64)
+        settle = max(settle_error_pct(low_rows), settle_error_pct(high_rows))
+        if mode == "drift":
+            figures = {"code64_ps_per_c": abs(high - low) / 165 * 1e12, "delay_cold_ns": low * 1e9,
+                       "delay_hot_ns": high * 1e9}
+        else:
+            figures = {"code64_shift_ns": abs(high - low) * 1e9, "delay_low_ns": low * 1e9,
+                       "delay_high_ns": high * 1e9}
+        figures["bad_periods"] = bad_periods(low_rows) + bad_periods(high_rows)
+        figures["settle_error_pct"] = settle
+    elif mode == "restart":
+        if stop is None or restart is None:
+            raise RecordError("restart needs the clock stop and restart times")
+        figures = restart_figures(load(folder / "edges.txt"), stop, restart)
+    else:
+        raise RecordError(f"unknown mode {mode}")
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=["func", "gain", "dnl", "mismatch", "drift", "supply", "restart"])
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--stop", type=float, help="clock stop time in seconds (restart)")
+    parser.add_argument("--restart", type=float, help="clock restart time in seconds (restart)")
+    args = parser.parse_args(argv)
+    print(f"delays: {args.mode} from {args.folder}", file=sys.stderr)
+    try:
+        figures = figures_for(args.mode, args.folder, args.stop, args.restart)
+    except RecordError as error:
+        print(f"delays: {error}", file=sys.stderr)
+        return 1
+    emit(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,27 @@
+Nepramp channel function over a code sequence
+
+.include circuits/nepramp_chan.spice
+.include benches/chan_fixture.spice
+.include build/ic/nepramp_ic.spice
+
+* codes 0, 16, 48, 80, 111 and 0, two periods each from 3.05 us
+vcode0 code0_src 0 pwl(0 0 3.725u 0 3.7252u {vdd} 3.925u {vdd} 3.9252u 0)
+vcode1 code1_src 0 pwl(0 0 3.725u 0 3.7252u {vdd} 3.925u {vdd} 3.9252u 0)
+vcode2 code2_src 0 pwl(0 0 3.725u 0 3.7252u {vdd} 3.925u {vdd} 3.9252u 0)
+vcode3 code3_src 0 pwl(0 0 3.725u 0 3.7252u {vdd} 3.925u {vdd} 3.9252u 0)
+vcode4 code4_src 0 pwl(0 0 3.125u 0 3.1252u {vdd} 3.725u {vdd} 3.7252u 0)
+vcode5 code5_src 0 pwl(0 0 3.325u 0 3.3252u {vdd} 3.525u {vdd} 3.5252u 0 3.725u 0 3.7252u {vdd} 3.925u {vdd} 3.9252u 0)
+vcode6 code6_src 0 pwl(0 0 3.525u 0 3.5252u {vdd} 3.925u {vdd} 3.9252u 0)
+
+.control
+set num_threads=1
+alterparam tnow = $temp
+reset
+save v(clk) v(out) v(xchan.x) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
+tran 0.1n 4.27u 0 2n
+rusage totaltime
+set wr_singlescale
+set wr_vecnames
+wrdata edges.txt v(clk) v(out) v(xchan.x) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
+.endc
+.end

@@ -1,0 +1,52 @@
+* Nepramp switched-capacitor current source
+
+.subckt nepramp_isrc vdd vss vref x ph1 ph1b ph2 ph2b vgp vgc vbn bias_ok
+
+* put each capacitor on x in its own phase and empty it in the other
+xs1x x ph1 c1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xs1e c1 ph2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xs2x x ph2 c2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xs2e c2 ph1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xcsc1 c1 vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+xcsc2 c2 vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+
+* take back the x switches' channel charge with half-size dummies
+xd1 x ph1b x vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
+xd2 x ph2b x vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
+
+* hold x and decouple vref
+xcf x vss sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4
+xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* derive vbn and vgc from the loop current
+* vgc sits within 0.2 V of vss: at ss, -40 C the mirror units need 1.45 V of Vsg, which leaves
+* only that much below their cascodes.
+xmpb vbn vgp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=10 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
+xmnb vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+xmgs vgc vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+xmgb vgc vgc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=19 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+
+* compare a copy of the loop current with a resistor and an NMOS threshold
+xmsb sb vgp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
+xrb sb vss vss sky130_fd_pr__res_high_po w=0.35 l=312
+xmdb kb sb nv vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+
+* require vref as well, since the start-up path alone can hold a current without it
+xmvb nv vref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 nf=1
+
+* pull kb up, and tie it to vdd so that bias_ok stays low while the supply ramps
+xmpub kb vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=19 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+xckb kb vdd sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+
+* drive bias_ok
+xmin bias_ok kb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xmip bias_ok kb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+
+* wire estimates
+cwc1 c1 vss 5f
+cwc2 c2 vss 5f
+cwvbn vbn vss 5f
+cwsb sb vss 2f
+cwkb kb vss 2f
+
+.ends nepramp_isrc

@@ -1,0 +1,75 @@
+Design notes
+============
+
+These notes keep each design failure met while building the channel, with its cause and its fix, and the cost of simulating the channel. Every figure here comes from a schematic simulation unless it says otherwise, and names the bench and corner that made it. No layout has been drawn yet, so no figure comes from an extracted layout.
+
+Simulation cost
+---------------
+
+The whole channel holds about 1,390 MOS devices, and the control logic's 57 kit cells account for 905 of them. The first whole-channel run (func at tt, default solver options, 1 ns maximum step) took 640 CPU seconds for 4.27 us, about 150 s for each simulated microsecond, against the 40 s that the plan assumed. Each accepted time point costs about 90 ms, which is device evaluation and not step count.
+
+Three settings cut this, each measured on the same 0.4 us run of the channel from zero bias at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - CPU time for 0.4 us
+   * - default sparse solver, 1 ns step
+     - 67 s
+   * - KLU
+     - 32 s (with the clock generator still empty), 70 s with every block
+   * - KLU and device bypass
+     - 60 s
+   * - KLU, bypass and a 3 ns step
+     - 51 s
+
+The whole-channel benches use KLU, bypass and a 2 ns maximum step. The run times of each bench in CI are printed by ``.ci/run`` after the sign-off run.
+
+Design failures
+---------------
+
+Comparator too slow
+   The first cut took 4.1 ns from the crossing to fire (comp bench, tt). The 1.5 mV offset target forces a first pair of about 130 um\ :sup:`2`, whose drain capacitance and the second stage's input make the first stage slowest. Current was moved into the first stage and the later stages were shrunk, which gave 3.1 to 3.2 ns at tt. The 2 ns budget is still missed. It shortens the code-111 window but is common to every code, so it moves d(0) and not the gain.
+
+Comparator offset coefficient
+   The kit's mismatch coefficient of about 10.9 mV um is per device, so a pair's difference is about 15.4 mV um. The stages were resized for that, and the offset sigma is 1.33 mV over 30 samples (comp_offset bench, tt).
+
+Comparator input current bows the threshold
+   The vth-side input looked like 50 fF (0.49 LSB of bow at mid-scale), from the vth device's Cgd multiplied by the first stage's gain and its Cgs as the tail follows the ramp. The pair's wells were moved to vdd, and two small MIM capacitors from each input to the opposite first-stage output neutralise most of the rest, leaving 3.7 fF at tt. Because the cancelled term follows the first stage's gain, the residue is -32 fF at ss_cold and +37 fF at ff_hot (comp bench). This is still open at the corners.
+
+Comparator input loads the ramp differently with temperature
+   The comparator's ramp-side input adds about 0.22 pF to the 1.71 pF ramp capacitor at tt, and that capacitance changes with temperature and process. With the comparator in place, the ramp slope against its settled value was 0.999 at tt, 0.90 at 125 C, 0.858 at ss_hot and 0.963 at ff_hot (settle bench). Without the comparator the current source and ramp hold within 0.4% from -40 to 125 C. This is open, and it is the largest threat to gain_error and temp_drift at the corners.
+
+Comparator supply shift
+   The comparator's delay moves by -129 ps from 1.62 to 1.98 V at tt (comp_supply bench), against a budget of 50 ps. Tying the later stages' wells to their sources reversed the sign (+77 ps) and cost 0.4 ns of delay, so the wells stay on vdd. Open.
+
+Comparator bias copy of another mirror unit
+   The comparator was sized for one mirror unit of W = 6 um, L = 4 um, while the ramp's mirror uses units of W = 10 um, L = 10 um. The copy would have carried about 1.5 times its design current. The comparator's bias copy now uses the ramp's unit and its cascode.
+
+DAC settling
+   Every node of the tap tree hangs on some tap through switches that are on, so 0.6 to 0.8 pF of tree capacitance loads the string, and the string's own RC sets the slow tail after a code step. Wider switches made it slower. The string was lowered from 33 kOhm to 12 kOhm (47 uA from the vref pin), which brought the down step from 8.8 to 5.7 ns and the up step from 22.9 to 16.3 ns at tt (dac bench). The 4 ns budget is missed. Only a large down step to a low code is time-critical in the channel, because an up step has a whole period to settle. func's reset_memory_lsb measures what remains in the channel.
+
+Clock generator phase gap moved with supply
+   A kit inverter receiving the gap's RC switches at a level set by its PMOS threshold, so the gap was 4.7 ns at 1.62 V and 2.3 ns at 1.98 V (clkgen bench, ss_cold). A custom inverter that switches near 0.4 of vdd at every corner replaced it. The gap still spans 0.94 ns (ff_cold, plain ngspice run) to 1.96 ns (ss_cold), so ff_cold misses the 1.0 ns lower bound.
+
+Clock generator edge pulse too short
+   A kit delay cell gave a pulse of 0.12 ns, so an out latch that powered up set was never cleared. The pulse is now timed by an RC and the custom receiver.
+
+Clock generator edge-path supply shift
+   clk to rst_g moved 0.150 ns from 1.62 to 1.98 V at ss_cold because the set gate was a nor3 with three series PMOS. The set term moved into an a21oi_4, giving 0.114 ns. fire to out moved 0.148 ns through a nand3, and a nand2 gives 0.120 ns.
+
+Start-up path placement
+   A start-up that pulled vgp alone left the OTA, whose tail is a copy of the loop current, slewing for 30 us or more. The start-up now lifts the OTA's first-stage output while the vref side of the pair is starved, so it sits in the OTA.
+
+bias_ok without a reference
+   After power-up without vref the loop current decays only slowly (19 to 43% of nominal after 40 us), so the current detector alone would raise bias_ok. The detector now also needs vref present.
+
+bias_ok rises before the current has settled
+   bias_ok rises at 1.15 us while the current reaches 1% of its final value only at 7.6 us (startup bench, tt). The logic's 16-period qualification therefore arms the channel about 5 us before the current is within 2%. Open. The fix planned is a timer in the current source, a copy of the loop current charging a MIM capacitor, whose node the settled-state table can start high so that the benches keep their short lead-in.
+
+OTA current
+   A 200 kHz crossover with gm*Rsc in the loop asks for a first-stage gm of about 3 uS, so the OTA runs a 0.39 uA tail, 12.6 uA in its second stage and 0.6 uA of start-up pull-up, 13.5 uA in all against the plan's 30 uA.
+
+Logic synthesis
+   Yosys mapped register B's clock gate, NOT(clk OR run), onto a low-power isolation cell. The flow excludes the kit's lpflow cells. ``force`` is a SystemVerilog keyword, so the logic's port is force_reset, wired to the channel's force net.

@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed before design by reading and hand calculation, and a second reading of the plan and the specification added four cases. This table keeps each finding with its failing case, its severity, the fix that the design carries, and the test or run that covers it. "Not yet" names the part of the work that will cover it. Figures that these runs produced are in the design notes, each with the run that made it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 8 24 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Input pairs lack headroom at 1.62 V
+     - ss_cold, a pfet_01v8 pair at 0.6 V common mode puts its tail above the supply
+     - Serious
+     - pfet_01v8_lvt pairs in the OTA and in every comparator stage
+     - ``make tables`` prints each pair's tail headroom at every corner. func and gain at ss_cold run in CI.
+   * - Loop phase margin
+     - A plain Miller OTA with a crossover near f/20 has no margin
+     - Serious
+     - Nulling resistor in series with Cc, crossover well below f/50, every vgp load counted
+     - loop bench (loop_phase_margin) at every corner, with a transient vref step whose overshoot is printed
+   * - Flip-flops on the edge paths
+     - supply_shift at ss_cold, about 0.5 ns from a flip-flop path alone
+     - Serious
+     - clkgen holds latches driven by a few gates, no flip-flop on clk to rst_g or fire to out
+     - clkgen bench at 1.62 and 1.98 V at every corner, and the supply bench
+   * - Every channel run pays for start-up
+     - Whole-channel runs from t = 0 overrun CI
+     - Serious
+     - Runs start from the settled loop state that ``make ic`` computes for each supply and temperature, and print the settling error at the first measured edge
+     - Every whole-channel bench prints settle_error_pct, and CI prints each bench's time
+   * - Typical function row tighter than the gain target
+     - function_tt at code 111 allows 1.8% of gain error
+     - Serious
+     - Cr set by simulation against the loop at tt
+     - function_tt in CI
+   * - A comparator with no bias reads as fired
+     - Power-up, late Vref or a stopped clock give out edges after every clock edge
+     - Serious
+     - The comparator output reads below threshold with no bias, bias_ok holds arm low, fire sets out only while the ramp runs
+     - ``make restart``: the channel from zero bias and across a 10 us clock stop, counting false and runt out edges (outside CI, see the design notes)
+   * - fire meets the clock edge
+     - Code 111 with a Vref step, or any start-up
+     - Serious
+     - bias_ok gating, fire qualified by the running ramp, lost fire decided between edges
+     - Not yet: the logic bench case with fire swept through the edge, and a whole-channel Vref step run
+   * - Register B can lock the channel
+     - B holding a code that never fires makes every period a lost fire
+     - Serious
+     - B loads whenever clk and the ramp are both low, B resets to 0, the clamp sits at B's input, leaves 112 to 127 wired to tap 113
+     - Not yet: the logic bench cases for a lost fire at code 111 and for codes 112 to 127
+   * - Comparator input current bows the threshold
+     - The vth-side gate current through the string's Thevenin resistance gives about 1 LSB at mid-scale
+     - Serious
+     - Neutralising capacitors on the first stage, a 12 kOhm string
+     - func and dnl print INL. The model term comes with the model.
+   * - Charge-sharing factor
+     - 1 + a/2 is 2.1% off at a = 0.27
+     - Minor
+     - Cr set by simulation, non-overlap gap held near 1.5 ns
+     - gain and func
+   * - Comparator tail kick into vgp
+     - About -0.4% of slope at code 96
+     - Minor
+     - Comparator tails hang on a local bias made from one mirror unit
+     - Comparator bench prints the kick
+   * - Code-111 window
+     - About 4 ns remain at ss_hot for reset and for vth to settle
+     - Minor
+     - Wider upper tap-tree levels and a 12 kOhm string
+     - dac bench, and reset_memory_lsb in func
+   * - First period after reset
+     - B's reset value sets the first ramp
+     - Minor
+     - Synchronised release, 16 qualified periods before arm
+     - Not yet: the logic reset test
+   * - Model insertion delay
+     - clkgen and ctrl cells move the insertion delay by about 1 ns between corners
+     - Minor
+     - Fit that term from block runs that include them
+     - Not yet: the model
+   * - Jitter has no margin
+     - The estimate sums to about 40 ps
+     - Minor
+     - Stays a stretch row
+     - Not yet: the jitter estimate
+   * - Reset switch near the leakage budget
+     - A short, wide switch leaks at ff_hot
+     - Minor
+     - Ron*Cr budget of 0.4 ns at ss_hot with a W = 8 um switch
+     - startup bench prints the leak of the start-up path. The switch leak is not yet measured.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 8 24 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Extracted rows judged on schematics
+     - 120 fF of layout on the ramp node lowers the slope by 6% while the schematic passes
+     - Serious
+     - The gain, mismatch and model benches use the extracted ramp and comp inside the channel
+     - Not yet: the ramp and comp layouts. Until then those rows are judged on the schematic, and signoff/pending says so.
+   * - Reset time constant
+     - With Ron*Cr of 1 ns, code 0 after code 111 starts above its threshold
+     - Serious
+     - Ron*Cr budget of 0.4 ns at ss_hot
+     - func prints reset_memory_lsb, how far codes 0 and 111 move after a code-111 period, held to 0.1 LSB as a project row
+   * - Lost fire sampled on the edge that sets run
+     - A clock tree that delays ctrl's clock lets it read the new run and force a good period
+     - Serious
+     - run reaches ctrl through an RC delay of at least 1 ns, off the edge paths
+     - clkgen bench prints run_delay_ns. Not yet: the flow's minimum-delay constraint on run, and a func run on the routed netlist.
+   * - First period after reset uses code 0
+     - B loaded only after a fire keeps its reset value into the first ramp
+     - Serious
+     - B is clocked by the fall of (clk OR run), so it loads in every period where the ramp does not run, reset included
+     - Not yet: the logic bench case. The channel benches start after 16 qualified periods.

@@ -1,0 +1,65 @@
+"""Long channel runs in plain ngspice, outside sign-off"""
+
+import argparse
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "sizing"))
+import kit  # noqa: E402
+
+ROOT = kit.ROOT
+LEAVES = ["circuits/nepramp_ota.spice", "circuits/nepramp_isrc.spice", "circuits/nepramp_ramp.spice",
+          "circuits/nepramp_dac.spice", "circuits/nepramp_comp.spice", "circuits/nepramp_clkgen.spice",
+          "build/ctrl/nepramp_ctrl.spice"]
+
+
+def compose(deck_path, entry):
+    lines = Path(deck_path).read_text().splitlines()
+    title, body = lines[0], lines[1:]
+    cells = Path(kit.pdk_root()).parent.parent / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    head = [title, kit.header(entry), f".include {cells}"]
+    for leaf in LEAVES:
+        path = ROOT / leaf
+        if not path.is_file():
+            raise SystemExit(f"longrun: {leaf} is missing")
+        head.append(f".include {path}")
+    resolved = []
+    for line in body:
+        match = re.match(r"^\.include\s+(\S+)", line, flags=re.I)
+        if match and not match.group(1).startswith("/"):
+            target = ROOT / match.group(1)
+            if not target.is_file():
+                raise SystemExit(f"longrun: {match.group(1)} is missing")
+            line = f".include {target}"
+        resolved.append(line)
+    return "\n".join(head + resolved) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", default="build/long")
+    parser.add_argument("--post", nargs=argparse.REMAINDER, default=[],
+                        help="command run in the project's root after the deck, with the run folder appended")
+    args = parser.parse_args()
+    entry = kit.corner(args.corner)
+    folder = ROOT / args.out / Path(args.deck).stem / args.corner
+    print(f"longrun: {args.deck} at {args.corner} in {folder}", flush=True)
+    started = time.time()
+    log = kit.run(compose(args.deck, entry), folder)
+    if re.search(r"^\s*error", log, flags=re.M | re.I):
+        print(f"longrun: ngspice reported an error, see {folder}/run.log")
+        return 1
+    print(f"longrun: simulated in {time.time() - started:.0f} s", flush=True)
+    if args.post:
+        result = subprocess.run(args.post + [str(folder)], cwd=ROOT)
+        return result.returncode
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

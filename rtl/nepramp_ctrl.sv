@@ -1,0 +1,79 @@
+// Nepramp channel control
+
+module nepramp_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       run,
+    input  logic       bias_ok,
+    input  logic [6:0] code,
+    output logic [6:0] sel,
+    output logic [6:0] selb,
+    output logic       arm,
+    output logic       force_reset
+);
+
+    localparam logic [6:0] CODE_MAX = 7'd111;
+    localparam int SETTLE_PERIODS = 16;
+
+    logic [1:0] reset_sync;
+    logic [1:0] bias_sync;
+    logic [4:0] settle_count;
+    logic       ready;
+    logic [6:0] code_a;
+    logic [6:0] code_b;
+    logic       lost_rise;
+    logic       lost_fall;
+    logic       load_clk;
+
+    // Synchronise reset release
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+
+    // Synchronise bias_ok
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) bias_sync <= 2'b00;
+        else        bias_sync <= {bias_sync[0], bias_ok};
+
+    // Count periods with bias present
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)                            settle_count <= '0;
+        else if (!bias_sync[1] || !reset_sync[1]) settle_count <= '0;
+        else if (settle_count != SETTLE_PERIODS)  settle_count <= settle_count + 5'd1;
+
+    assign ready = (settle_count == SETTLE_PERIODS);
+
+    // Change arm away from the rising edge that samples it
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) arm <= 1'b0;
+        else        arm <= ready;
+
+    // Sample the code
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) code_a <= '0;
+        else        code_a <= code;
+
+    // Lost fire: a ramp still running at the edge raises force until the falling edge.
+    // lost_rise and lost_fall differ only between those edges, so the XOR cannot glitch.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) lost_rise <= 1'b0;
+        else        lost_rise <= lost_fall ^ run;
+
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) lost_fall <= 1'b0;
+        else        lost_fall <= lost_rise;
+
+    assign force_reset = lost_rise ^ lost_fall;
+
+    // Load B once clk and run are both low: after fire, after a forced reset, or with no ramp
+    assign load_clk = ~(clk | run);
+
+    always_ff @(posedge load_clk or negedge rst_n)
+        if (!rst_n)                 code_b <= '0;
+        else if (code_a > CODE_MAX) code_b <= CODE_MAX;
+        else                        code_b <= code_a;
+
+    assign sel  = code_b;
+    assign selb = ~code_b;
+
+endmodule

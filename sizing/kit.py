@@ -1,0 +1,90 @@
+"""Kit corners for plain ngspice runs"""
+
+import os
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "nepramp.limits.toml"
+RESCAP = {"nom": "typical", "high": "high", "low": "low"}
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SystemExit("PDK_ROOT is not set")
+    combined = Path(root) / "sky130A" / "libs.tech" / "combined"
+    if not combined.is_dir():
+        raise SystemExit(f"no sky130A combined models under {root}")
+    return combined
+
+
+def corners():
+    """Corners of the specification, in the order of the limits file."""
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    result = []
+    for corner in table["corner"]:
+        result.append({
+            "name": corner["name"],
+            "process": corner["process"],
+            "vdd": float(corner["vdd"]),
+            "temp": float(corner["temp"]),
+            "res": corner.get("res", "nom"),
+            "cap": corner.get("cap", "nom"),
+        })
+    return result
+
+
+def corner(name):
+    for entry in corners():
+        if entry["name"] == name:
+            return dict(entry)
+    raise KeyError(f"unknown corner {name}")
+
+
+def header(entry, mismatch=False):
+    """Model lines for one corner: process, resistor and capacitor skew, temperature and supply."""
+    combined = pdk_root()
+    process = entry["process"]
+    res = entry.get("res", "nom")
+    cap = entry.get("cap", "nom")
+    lines = [
+        f"* corner {entry.get('name', process)}: {process}, {entry['vdd']} V, {entry['temp']} C",
+        f".param MC_MM_SWITCH={1 if mismatch else 0}",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        f".include {combined}/continuous/parameters_fet_{process}.spice",
+        f".include {combined}/continuous/parameters_res_{res}.spice",
+        f".include {combined}/continuous/parameters_cap_{cap}.spice",
+    ]
+    for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {combined}/continuous/models_{part}.spice")
+    rescap = f"res_{RESCAP[res]}__cap_{RESCAP[cap]}"
+    lines += [
+        f".include {combined}/corners/{process}.spice",
+        f".include {combined}/corners/{process}/specialized_cells.spice",
+        f".include {combined}/rescap/{rescap}.spice",
+        f".include {combined}/rescap/{rescap}__lin.spice",
+        f".temp {entry['temp']}",
+        f".param vdd={entry['vdd']}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run(deck_text, folder, name="run"):
+    """Run one deck in batch mode in its own folder; return the log text, or fail loudly."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or "fatal" in log.lower():
+        raise RuntimeError(f"ngspice failed in {folder}/{name}.sp, see {name}.log")
+    return log

@@ -1,0 +1,77 @@
+"""Synthetic channel records with known delays"""
+
+import numpy as np
+
+PERIOD = 100e-9
+LSB = PERIOD / 128
+VDD = 1.8
+EDGE = 0.2e-9
+
+
+def ramp_points(changes, level_low=0.0, level_high=VDD, start_level=0.0):
+    """Breakpoints of a signal that steps at the given (time, level) changes with 200 ps edges."""
+    points = [(0.0, start_level)]
+    level = start_level
+    for time, target in changes:
+        points.append((time, level))
+        points.append((time + EDGE, target))
+        level = target
+    return points
+
+
+def write(path, until, delays, codes, x_means=None, extra_out=None, drop_out=None, names=None):
+    """Write a wrdata-style record.
+
+    delays(period_index, code) gives the out delay of the period whose edge has that index;
+    codes[index] is the code on the pins at edge index (it sets period index + 1).
+    """
+    edges = [PERIOD / 2 + index * PERIOD for index in range(int(until / PERIOD) + 1)]
+    edges = [edge for edge in edges if edge < until]
+    clk_changes = []
+    for edge in edges:
+        clk_changes += [(edge - EDGE / 2, VDD), (edge + PERIOD / 2 - EDGE / 2, 0.0)]
+    out_changes = []
+    for index, edge in enumerate(edges[1:], start=1):
+        code = min(codes[index - 1], 111)
+        if drop_out and index in drop_out:
+            continue
+        delay = delays(index, code)
+        out_changes.append((edge + delay - EDGE / 2, VDD))
+        if extra_out and index in extra_out:
+            out_changes.append((edge + delay + 3e-9, 0.0))
+            out_changes.append((edge + delay + 6e-9, VDD))
+        following = edge + PERIOD
+        out_changes.append((following + 0.5e-9, 0.0))
+    bit_changes = [[] for _ in range(7)]
+    previous = 0
+    for index, edge in enumerate(edges):
+        code = codes[index]
+        for bit in range(7):
+            if (code >> bit & 1) != (previous >> bit & 1):
+                bit_changes[bit].append((edge - 25e-9, VDD * (code >> bit & 1)))
+        previous = code
+    signals = {"clk": ramp_points(clk_changes), "out": ramp_points(out_changes)}
+    for bit in range(7):
+        signals[f"code{bit}"] = ramp_points(bit_changes[bit])
+    grid = sorted({time for points in signals.values() for time, _ in points if time <= until} | {until})
+    grid = np.array(grid)
+    grid = grid[np.concatenate(([True], np.diff(grid) > 1e-15))]
+    columns = {name: np.interp(grid, [p[0] for p in points], [p[1] for p in points])
+               for name, points in signals.items()}
+    if x_means is None:
+        x_means = lambda index: 0.6
+
+    # add a sawtooth x around each period's mean value
+    fine = np.union1d(grid, np.arange(0, until, PERIOD / 8))
+    columns = {name: np.interp(fine, grid, values) for name, values in columns.items()}
+    grid = fine
+    period_index = np.floor((grid - PERIOD / 2) / PERIOD).astype(int)
+    mean = np.array([x_means(max(index, 0)) for index in period_index])
+    columns["xchan.x"] = mean + 0.01 * np.sin(2 * np.pi * grid / (PERIOD / 2))
+    order = names or (["clk", "out", "xchan.x"] + [f"code{bit}" for bit in range(7)])
+    order = [name for name in order if name in columns]
+    with open(path, "w") as handle:
+        handle.write(" ".join(["time"] + [f"v({name})" for name in order]) + "\n")
+        for row in range(len(grid)):
+            handle.write(" ".join(f"{value:.12e}" for value in [grid[row]] + [columns[name][row] for name in order]) + "\n")
+    return edges

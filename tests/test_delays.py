@@ -1,0 +1,171 @@
+"""Known-answer tests of the channel delay measurement"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+
+import delays  # noqa: E402
+import records  # noqa: E402
+
+LSB = records.LSB
+FUNC_SEQUENCE = [0, 16, 48, 80, 111, 0]
+
+
+def func_codes(count):
+    """Pin codes at each edge: the channel's func sequence, two periods each from edge 30."""
+    codes = [0] * count
+    for index in range(count):
+        step = index - 29
+        if step >= 0:
+            codes[index] = FUNC_SEQUENCE[min(step // 2, len(FUNC_SEQUENCE) - 1)]
+    return codes
+
+
+def linear(offset, gain=1.0, bow=None):
+    def delay(index, code):
+        value = offset + code * LSB * gain
+        if bow:
+            value += bow.get(code, 0.0) * LSB
+        return value
+    return delay
+
+
+def test_function_error_of_a_gain_slip(tmp_path):
+    print("func: 1% slow ramp gives 1.11 LSB at code 111")
+    records.write(tmp_path / "edges.txt", 4.27e-6, linear(3e-9, 1.01), func_codes(45))
+    figures = delays.figures_for("func", tmp_path)
+    assert figures["worst_error_lsb"] == pytest.approx(1.11, abs=0.01)
+    assert figures["bad_periods"] == 0
+    assert figures["delay_code0_ns"] == pytest.approx(3.0, abs=0.005)
+
+
+def test_function_error_sign_and_order(tmp_path):
+    print("func: the worst error is picked whatever its sign")
+    for gain, expected in ((0.98, 2.22), (1.02, 2.22)):
+        records.write(tmp_path / "edges.txt", 4.27e-6, linear(3e-9, gain), func_codes(45))
+        assert delays.figures_for("func", tmp_path)["worst_error_lsb"] == pytest.approx(expected, abs=0.01)
+
+
+def test_missing_and_double_out_edges_are_bad_periods(tmp_path):
+    print("func: a missing edge and a double edge are two bad periods")
+    records.write(tmp_path / "edges.txt", 4.27e-6, linear(3e-9), func_codes(45), extra_out={33}, drop_out={36})
+    assert delays.figures_for("func", tmp_path)["bad_periods"] == 2
+
+
+def test_falling_edges_are_not_delays(tmp_path):
+    print("func: only rising out edges count")
+    records.write(tmp_path / "edges.txt", 4.27e-6, linear(3e-9), func_codes(45))
+    rows = delays.periods(delays.load(tmp_path / "edges.txt"))
+    # out falls 0.5 ns after each edge; a falling-edge measure would give 0.5 ns
+    assert all(row["delay"] > 2.5e-9 for row in rows)
+
+
+def test_gain_error_both_signs(tmp_path):
+    print("gain: +2% and -3% slopes")
+    codes = [16] * 32 + [96] * 10
+    for gain, expected in ((1.02, 2.0), (0.97, -3.0)):
+        records.write(tmp_path / "edges.txt", 3.77e-6, linear(3e-9, gain), codes)
+        assert delays.figures_for("gain", tmp_path)["error_pct"] == pytest.approx(expected, abs=0.02)
+
+
+def dnl_codes(count):
+    return [max(0, min(index - 29, 127)) for index in range(count)]
+
+
+def test_dnl_picks_the_worst_step_in_either_order(tmp_path):
+    print("dnl: steps of +0.3 and -0.2 LSB, then swapped")
+    for bow, expected in (({10: 0.3, 50: -0.2}, 0.3), ({10: -0.2, 50: 0.3}, 0.3)):
+        records.write(tmp_path / "edges.txt", 14.27e-6, linear(3e-9, 1.0, bow), dnl_codes(143))
+        figures = delays.figures_for("dnl", tmp_path)
+        # a lone code moved by b gives steps of +b and -b around it
+        assert figures["max_dnl_lsb"] == pytest.approx(expected, abs=0.01)
+        assert figures["inl_lsb"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_drift_and_supply_in_both_orders(tmp_path):
+    print("drift and supply: 165 ps apart, either end slower")
+    codes = [64] * 40
+    for low, high in ((10e-9, 10.165e-9), (10.165e-9, 10e-9)):
+        records.write(tmp_path / "edges_low.txt", 3.37e-6, linear(low - 64 * LSB), codes)
+        records.write(tmp_path / "edges_high.txt", 3.37e-6, linear(high - 64 * LSB), codes)
+        assert delays.figures_for("drift", tmp_path)["code64_ps_per_c"] == pytest.approx(1.0, abs=0.01)
+        assert delays.figures_for("supply", tmp_path)["code64_shift_ns"] == pytest.approx(0.165, abs=0.001)
+
+
+def test_settling_error_from_x(tmp_path):
+    print("settle: x mean 0.3% off at the first measured period")
+    codes = [96] * 40
+    records.write(tmp_path / "edges.txt", 3.37e-6, linear(3e-9), codes,
+                  x_means=lambda index: 0.6 * (1.003 if index < 31 else 1.0))
+    figures = delays.figures_for("mismatch", tmp_path)
+    assert figures["settle_error_pct"] == pytest.approx(0.3, abs=0.02)
+    assert figures["delay_96_ns"] == pytest.approx(3 + 96 * LSB * 1e9, abs=0.005)
+
+
+def test_missing_record_fails(tmp_path):
+    print("a missing record fails")
+    assert delays.main(["func", str(tmp_path)]) == 1
+
+
+def test_garbled_record_fails(tmp_path):
+    print("a garbled record fails")
+    records.write(tmp_path / "edges.txt", 3.37e-6, linear(3e-9), [96] * 40)
+    text = (tmp_path / "edges.txt").read_text().splitlines()
+    text[20] = text[20].replace("e", "x", 1)
+    (tmp_path / "edges.txt").write_text("\n".join(text) + "\n")
+    assert delays.main(["mismatch", str(tmp_path)]) == 1
+
+
+def test_record_without_code_pins_fails(tmp_path):
+    print("a record without the code pins fails")
+    records.write(tmp_path / "edges.txt", 3.37e-6, linear(3e-9), [96] * 40, names=["clk", "out"])
+    assert delays.main(["mismatch", str(tmp_path)]) == 1
+
+
+def test_missing_code_fails(tmp_path):
+    print("gain without code 96 fails")
+    records.write(tmp_path / "edges.txt", 3.77e-6, linear(3e-9), [16] * 40)
+    assert delays.main(["gain", str(tmp_path)]) == 1
+
+
+def test_restart_counts_false_and_runt_edges(tmp_path):
+    print("restart: one early edge, one runt, one edge in the stop")
+    codes = [64] * 200
+
+    def delay(index, code):
+        return 1.5e-9 if index == 40 else 3e-9 + 64 * LSB
+
+    records.write(tmp_path / "edges.txt", 20.02e-6, delay, codes, extra_out={60})
+    figures = delays.figures_for("restart", tmp_path, stop=10.0e-6, restart=12.0e-6)
+    # index 40 fires 1.5 ns after its edge; index 60 has a 3 ns runt and a second rise 6 ns late
+    assert figures["false_edges"] == 2
+    assert figures["runt_pulses"] == 1
+    assert figures["settled_delay_ns"] == pytest.approx(3 + 64 * LSB * 1e9, abs=0.005)
+    assert figures["edges_in_stop"] == 20
+    # the synthetic clock never stops, so the edge of 11.95 us fires just after the restart
+    assert figures["recover_us"] == pytest.approx((11.95e-6 + 3e-9 + 64 * LSB - 12e-6) * 1e6, abs=0.001)
+
+
+def test_restart_needs_its_times(tmp_path):
+    print("restart without stop and restart times fails")
+    records.write(tmp_path / "edges.txt", 3.37e-6, linear(3e-9), [64] * 40)
+    assert delays.main(["restart", str(tmp_path)]) == 1
+
+
+def test_reset_memory_after_code_111(tmp_path):
+    print("func: code 0 right after code 111 fires 0.3 LSB early")
+
+    def delay(index, code):
+        value = 3e-9 + code * LSB
+        # periods 38 and 39 run code 111, so period 40 is the first code 0 after it
+        if index == 40:
+            value -= 0.3 * LSB
+        return value
+
+    records.write(tmp_path / "edges.txt", 4.27e-6, delay, func_codes(45))
+    assert delays.figures_for("func", tmp_path)["reset_memory_lsb"] == pytest.approx(0.3, abs=0.01)
