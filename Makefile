@@ -68,6 +68,6 @@ ci:
 	$(PYTHON) flow/ci_report.py || status=1; \
 	exit $$status
 
-# zero bias and a 10 us clock stop, at tt (about 50 us of the whole channel)
+# zero bias and a 10 us clock stop, at tt (40 us of the whole channel)
 restart: all
-	$(PYTHON) flow/longrun.py benches/restart.sp --corner tt --post $(PYTHON) benches/delays.py restart --stop 25.02e-6 --restart 35.02e-6
+	$(PYTHON) flow/longrun.py benches/restart.sp --corner tt --post $(PYTHON) benches/delays.py restart --stop 15.02e-6 --restart 25.02e-6

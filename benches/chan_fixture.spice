@@ -1,7 +1,9 @@
 * Channel fixture
 
-* KLU halves the whole channel's run time, and device bypass saves about 15% more
-.option klu bypass=1
+* KLU halves the whole channel's run time.
+* Keep device bypass off and the step at 1 ns or less: with either, the out latch and the ramp latch
+* were seen to resolve inside one accepted step, losing output edges.
+.option klu
 
 .param tclk=100n
 .param tnow=27

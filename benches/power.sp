@@ -20,7 +20,7 @@ set num_threads=1
 alterparam tnow = $temp
 reset
 save v(out) i(vsupply) i(vrefsrc)
-tran 0.1n 4.05u 0 2n
+tran 0.1n 4.05u 0 1n
 
 * average over ten periods
 meas tran supply_a avg i(vsupply) from=3.05u to=4.05u

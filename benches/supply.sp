@@ -23,14 +23,14 @@ alterparam tnow = $temp
 alterparam vdd = 1.62
 reset
 save v(clk) v(out) v(xchan.x) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-tran 0.1n 3.37u 0 2n
+tran 0.1n 3.37u 0 1n
 wrdata edges_low.txt v(clk) v(out) v(xchan.x) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 
 * run at the high supply
 alterparam vdd = 1.98
 reset
 save v(clk) v(out) v(xchan.x) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-tran 0.1n 3.37u 0 2n
+tran 0.1n 3.37u 0 1n
 wrdata edges_high.txt v(clk) v(out) v(xchan.x) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 rusage totaltime
 .endc

@@ -42,8 +42,11 @@ xarmb arm forceb vss vss vdd vdd armb sky130_fd_sc_hd__nand2_1 $ one gate load
 
 * ramp latch
 * The set term is ck inside the window w, so the clk edge reaches rst_g through two inverters and one pull-down.
+* The ramp is emptied only once the out latch holds (oqn low). Resetting it from out itself let a slow
+* fire half-raise out, empty the ramp and withdraw the set term before the out latch had closed.
 xw ckd armb vss vss vdd vdd w sky130_fd_sc_hd__nor2_1 $ one gate load
-xq out force rst_g vss vss vdd vdd q sky130_fd_sc_hd__nor3_1 $ three gate loads and the run RC
+xheld oqn vss vss vdd vdd held sky130_fd_sc_hd__inv_1 $ one gate load
+xq held force rst_g vss vss vdd vdd q sky130_fd_sc_hd__nor3_1 $ three gate loads and the run RC
 xqn ck w q vss vss vdd vdd rst_g sky130_fd_sc_hd__a21oi_4 $ 30 fF reset gate plus wire
 
 * out latch

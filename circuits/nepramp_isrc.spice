@@ -32,15 +32,25 @@ xrb sb vss vss sky130_fd_pr__res_high_po w=0.35 l=312
 xmdb kb sb nv vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 * require vref as well, since the start-up path alone can hold a current without it
-xmvb nv vref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 nf=1
+xmvb nv vref vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 ad=58 as=58 pd=400.6 ps=400.6 nf=1 $ 2.7 uA at 0.54 V and ss_cold, L 1 table, beats the 0.4 uA pull-up once the DAC has pulled vref down
 
 * pull kb up, and tie it to vdd so that bias_ok stays low while the supply ramps
 xmpub kb vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=19 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 xckb kb vdd sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
+* time the loop's settling before bias_ok
+* The detector trips near half the final current, several microseconds before the loop settles,
+* so a tenth of a mirror unit charges Ct from the moment kb falls, and kb empties Ct at once.
+xmtc1 tmra vgp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ two in series as one L of 30, the longest bin is 20
+xmtc2 tmr vgp tmra vdd sky130_fd_pr__pfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ about 0.1 uA, bias_ok some 7 us after start-up at tt (startup bench)
+xmtr tmr kb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ empties Ct in nanoseconds
+xct tmr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF
+xmrn tmrb tmr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ long to limit crowbar current on the slow input
+xmrp tmrb tmr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ long to limit crowbar current on the slow input
+
 * drive bias_ok
-xmin bias_ok kb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-xmip bias_ok kb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xmin bias_ok tmrb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xmip bias_ok tmrb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 
 * wire estimates
 cwc1 c1 vss 5f

@@ -24,8 +24,9 @@ xco3 ramp vgc no vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps
 
 * ramp capacitor
 * Sized by the settle bench at tt, with the comparator on the ramp: 2 Csc/(1 - a/2) is 2.00 pF,
-* and the ramp node holds 0.29 pF besides Cr.
-xcr ramp vss sky130_fd_pr__cap_mim_m3_1 w=29.23 l=29.23
+* and the ramp node holds 0.29 pF besides Cr. Then raised 0.9% so that the whole channel's gain
+* error at tt (-1.6%) and at ss_hot (+1.7%) sit either side of zero (gain and func benches).
+xcr ramp vss sky130_fd_pr__cap_mim_m3_1 w=29.38 l=29.38
 
 * empty the ramp
 xrst ramp rst_g vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1

@@ -6,9 +6,9 @@ These notes keep each design failure met while building the channel, with its ca
 Simulation cost
 ---------------
 
-The whole channel holds about 1,390 MOS devices, and the control logic's 57 kit cells account for 905 of them. The first whole-channel run (func at tt, default solver options, 1 ns maximum step) took 640 CPU seconds for 4.27 us, about 150 s for each simulated microsecond, against the 40 s that the plan assumed. Each accepted time point costs about 90 ms, which is device evaluation and not step count.
+The whole channel holds about 1,390 MOS devices, and the control logic's 57 kit cells account for 905 of them. The first whole-channel run (func at tt, default solver options, 1 ns maximum step) took 640 CPU seconds for 4.27 us, about 150 s for each simulated microsecond, against the 40 s that the architecture's budget assumed. Each accepted time point costs about 90 ms, which is device evaluation and not step count.
 
-Three settings cut this, each measured on the same 0.4 us run of the channel from zero bias at tt:
+Solver settings were measured on the same 0.4 us run of the channel from zero bias at tt, three runs sharing the machine:
 
 .. list-table::
    :header-rows: 1
@@ -16,15 +16,15 @@ Three settings cut this, each measured on the same 0.4 us run of the channel fro
    * - Setting
      - CPU time for 0.4 us
    * - default sparse solver, 1 ns step
-     - 67 s
-   * - KLU
-     - 32 s (with the clock generator still empty), 70 s with every block
+     - 67 s (clock generator still empty)
+   * - KLU, 1 ns step
+     - 32 s (clock generator still empty), 70 s with every block
    * - KLU and device bypass
      - 60 s
    * - KLU, bypass and a 3 ns step
      - 51 s
 
-The whole-channel benches use KLU, bypass and a 2 ns maximum step. The run times of each bench in CI are printed by ``.ci/run`` after the sign-off run.
+The whole-channel benches use KLU with a 1 ns maximum step and no device bypass. A 2 ns step with bypass lost output edges (see below), so the faster settings are not used. The run time of each bench in CI is printed by ``.ci/run`` after the sign-off run. At about 150 CPU seconds per simulated microsecond, the sign-off run holds roughly 220 us of whole-channel simulation (30 mismatch samples of 3.37 us are the largest share, and dnl is the longest single run at 14.27 us), so CI takes over an hour on 8 cores against an aim of 30 minutes. The logic's transistor count is the main cost.
 
 Design failures
 ---------------
@@ -65,11 +65,17 @@ Start-up path placement
 bias_ok without a reference
    After power-up without vref the loop current decays only slowly (19 to 43% of nominal after 40 us), so the current detector alone would raise bias_ok. The detector now also needs vref present.
 
-bias_ok rises before the current has settled
-   bias_ok rises at 1.15 us while the current reaches 1% of its final value only at 7.6 us (startup bench, tt). The logic's 16-period qualification therefore arms the channel about 5 us before the current is within 2%. Open. The fix planned is a timer in the current source, a copy of the loop current charging a MIM capacitor, whose node the settled-state table can start high so that the benches keep their short lead-in.
+bias_ok rose before the current had settled
+   bias_ok rose at 1.15 us while the current reached 1% of its final value only at 7.6 us (startup bench, tt), so the logic's 16-period qualification would have armed the channel about 5 us early. A timer now sits behind the detector: a copy of about a hundredth of the loop current (two W = 1 um, L = 15 um devices in series) charges a 1.8 pF MIM capacitor, and the detector empties it at once while the current is absent. bias_ok now rises at 8.1 us against a settling time of 7.6 us at tt, 13.9 us against 10.7 us at ss_cold and 6.2 us against 7.7 us at ff_cold (startup bench), where the 16 qualified periods still put arm at about 8 us. The settled-state table starts the timer expired, at vdd, because a settled run of 8 us ends before the timer does at cold corners.
+
+Output edges lost in a 2 ns step
+   With a 2 ns maximum step and device bypass, func at tt and gain at ss_hot lost one output edge in a few periods. The saved waveforms showed the ramp latch's q falling in a straight line between two accepted points 2 ns apart while fire, held and out never moved: the latches had resolved inside one step. A 1 ns step without bypass lost no edge in the same bench (func at tt, schematic), and the benches keep those settings.
+
+Out latch and ramp latch race
+   The ramp latch was reset from out itself through a nor3, whose threshold sits below that of the out latch's feedback nand2. A slow fire (the first period after a large upward code step at ss_hot) could half-raise out, empty the ramp and withdraw the set term before the out latch had closed. The ramp latch is now reset from the latched state (oqn, inverted), so the ramp runs until out holds.
 
 OTA current
-   A 200 kHz crossover with gm*Rsc in the loop asks for a first-stage gm of about 3 uS, so the OTA runs a 0.39 uA tail, 12.6 uA in its second stage and 0.6 uA of start-up pull-up, 13.5 uA in all against the plan's 30 uA.
+   A 200 kHz crossover with gm*Rsc in the loop asks for a first-stage gm of about 3 uS, so the OTA runs a 0.39 uA tail, 12.6 uA in its second stage and 0.6 uA of start-up pull-up, 13.5 uA in all against the 30 uA budgeted in the architecture's block table.
 
 Logic synthesis
    Yosys mapped register B's clock gate, NOT(clk OR run), onto a low-power isolation cell. The flow excludes the kit's lpflow cells. ``force`` is a SystemVerilog keyword, so the logic's port is force_reset, wired to the channel's force net.

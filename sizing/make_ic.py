@@ -102,6 +102,9 @@ def main():
         lines.append(f".param ic_{name} = {{{choose(table, name)}}}")
     lines.append("")
     lines += [f".ic v({node})={{ic_{name}}}" for name, node in NODES.items()]
+
+    # start the bias_ok timer expired, as it is in any settled loop
+    lines += ["", ".ic v(xchan.xisrc.tmr)={vdd}"]
     target.write_text("\n".join(lines) + "\n")
     print(f"make_ic: wrote {target}", flush=True)
 
