@@ -70,4 +70,4 @@ ci:
 
 # zero bias and a 10 us clock stop, at tt (40 us of the whole channel)
 restart: all
-	$(PYTHON) flow/longrun.py benches/restart.sp --corner tt --post $(PYTHON) benches/delays.py restart --stop 15.02e-6 --restart 25.02e-6
+	$(PYTHON) flow/longrun.py benches/restart.sp --corner tt --post $(PYTHON) benches/delays.py restart --stop 12.02e-6 --restart 22.02e-6

@@ -262,7 +262,7 @@ def main(argv=None):
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--stop", type=float, help="clock stop time in seconds (restart)")
     parser.add_argument("--restart", type=float, help="clock restart time in seconds (restart)")
-    args = parser.parse_args(argv)
+    args = parser.parse_intermixed_args(argv)
     print(f"delays: {args.mode} from {args.folder}", file=sys.stderr)
     try:
         figures = figures_for(args.mode, args.folder, args.stop, args.restart)

@@ -3,12 +3,12 @@ Nepramp channel from zero bias and across a 10 us clock stop
 .include circuits/nepramp_chan.spice
 .include benches/chan_fixture.spice
 
-* every node at zero, supply ramped over 1 us, clock stopped from 15 to 25 us
+* every node at zero, supply ramped over 1 us, clock stopped from 12 to 22 us
 .param supply_start=0
 .param supply_ramp=1u
 .param reset_release=1.2u
-.param clock_stop=15.02u
-.param clock_restart=25.02u
+.param clock_stop=12.02u
+.param clock_restart=22.02u
 
 * code 64
 vcode0 code0_src 0 0

@@ -3,40 +3,40 @@
 .subckt nepramp_isrc vdd vss vref x ph1 ph1b ph2 ph2b vgp vgc vbn bias_ok
 
 * put each capacitor on x in its own phase and empty it in the other
-xs1x x ph1 c1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-xs1e c1 ph2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-xs2x x ph2 c2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-xs2e c2 ph1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-xcsc1 c1 vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
-xcsc2 c2 vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+xs1x x ph1 c1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ Ron near 1 kOhm, settles Csc in a few ns of the 48 ns phase, vth_v 0.73 at L 0.15, tt table
+xs1e c1 ph2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ as xs1x
+xs2x x ph2 c2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ as xs1x
+xs2e c2 ph1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ as xs1x
+xcsc1 c1 vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5 $ 0.924 pF, I = 12.05 uA at tt with vref 0.6 V (settle bench)
+xcsc2 c2 vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5 $ matched to xcsc1
 
 * take back the x switches' channel charge with half-size dummies
-xd1 x ph1b x vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
-xd2 x ph2b x vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
+xd1 x ph1b x vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ half of xs1x, takes back its channel charge
+xd2 x ph2b x vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ half of xs2x
 
 * hold x and decouple vref
-xcf x vss sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4
-xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf x vss sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4 $ 4.49 pF, a = 0.14, node-x pole 2.3 times the crossover or more (loop bench, every corner)
+xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF, holds vref against the switched load
 
 * derive vbn and vgc from the loop current
 * vgc sits within 0.2 V of vss: at ss, -40 C the mirror units need 1.45 V of Vsg, which leaves
 * only that much below their cascodes.
-xmpb vbn vgp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=10 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
-xmnb vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
-xmgs vgc vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
-xmgb vgc vgc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=19 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+xmpb vbn vgp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=10 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ about a third of a mirror unit into the vbn diode
+xmnb vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ vbn 0.84 V at tt (settle bench), gm/ID near 10 at L 4, tt table
+xmgs vgc vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ same current as xmnb, for the vgc leg
+xmgb vgc vgc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=19 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ long and weak so vgc sits 0.04 to 0.18 V over the corners (settle bench)
 
 * compare a copy of the loop current with a resistor and an NMOS threshold
-xmsb sb vgp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
-xrb sb vss vss sky130_fd_pr__res_high_po w=0.35 l=312
-xmdb kb sb nv vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xmsb sb vgp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ one mirror unit of current, sb near 1 V at full current
+xrb sb vss vss sky130_fd_pr__res_high_po w=0.35 l=312 $ about 285 kOhm, trips near half the final current (38 to 63% over the corners)
+xmdb kb sb nv vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ vth_v 0.73 at L 1, tt table, the trip threshold
 
 * require vref as well, since the start-up path alone can hold a current without it
 xmvb nv vref vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 ad=58 as=58 pd=400.6 ps=400.6 nf=1 $ 2.7 uA at 0.54 V and ss_cold, L 1 table, beats the 0.4 uA pull-up once the DAC has pulled vref down
 
 * pull kb up, and tie it to vdd so that bias_ok stays low while the supply ramps
-xmpub kb vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=19 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
-xckb kb vdd sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xmpub kb vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=19 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ weak pull-up, about 0.4 uA, L 4 tables scaled
+xckb kb vdd sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ holds kb at vdd while the supply ramps
 
 * time the loop's settling before bias_ok
 * The detector trips near half the final current, several microseconds before the loop settles,
@@ -49,8 +49,8 @@ xmrn tmrb tmr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.
 xmrp tmrb tmr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ long to limit crowbar current on the slow input
 
 * drive bias_ok
-xmin bias_ok tmrb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-xmip bias_ok tmrb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xmin bias_ok tmrb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ drives the logic synchroniser
+xmip bias_ok tmrb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ twice xmin for a balanced edge
 
 * wire estimates
 cwc1 c1 vss 5f

@@ -24,7 +24,60 @@ Solver settings were measured on the same 0.4 us run of the channel from zero bi
    * - KLU, bypass and a 3 ns step
      - 51 s
 
-The whole-channel benches use KLU with a 1 ns maximum step and no device bypass. A 2 ns step with bypass lost output edges (see below), so the faster settings are not used. The run time of each bench in CI is printed by ``.ci/run`` after the sign-off run. At about 150 CPU seconds per simulated microsecond, the sign-off run holds roughly 220 us of whole-channel simulation (30 mismatch samples of 3.37 us are the largest share, and dnl is the longest single run at 14.27 us), so CI takes over an hour on 8 cores against an aim of 30 minutes. The logic's transistor count is the main cost.
+The whole-channel benches use KLU with a 1 ns maximum step and no device bypass. A 2 ns step with bypass lost output edges (see below), so the faster settings are not used.
+
+The CI run of ``make ci`` on a clean clone took 51 minutes on 8 cores, 46 of them in the sign-off run, against an aim of 30. Each bench's wall time there, with eight runs sharing the machine, was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Total s
+     - Longest s
+     - Simulated us a run
+   * - func
+     - 5
+     - 2151
+     - 544
+     - 4.27
+   * - gain
+     - 5
+     - 1796
+     - 432
+     - 3.77
+   * - dnl
+     - 1
+     - 1373
+     - 1373
+     - 14.27
+   * - mismatch
+     - 30
+     - 8724
+     - 324
+     - 3.37
+   * - drift
+     - 3
+     - 1893
+     - 696
+     - 2 x 3.37
+   * - supply
+     - 5
+     - 3029
+     - 740
+     - 2 x 3.37
+   * - power
+     - 1
+     - 391
+     - 391
+     - 4.05
+   * - clkgen, dac, comp, loop, startup
+     - 25
+     - 2203
+     - 212
+     - block benches
+
+Under that load the channel ran at 86 to 127 CPU seconds a simulated microsecond (mismatch and func at tt), and at about 150 alone on a busy machine in the first run. The mismatch bench is the largest share (30 runs) and dnl the longest single run. The logic's transistor count is the main cost, so CI will not reach 30 minutes without a lighter logic netlist or fewer lead-in microseconds.
 
 Design failures
 ---------------
@@ -79,3 +132,15 @@ OTA current
 
 Logic synthesis
    Yosys mapped register B's clock gate, NOT(clk OR run), onto a low-power isolation cell. The flow excludes the kit's lpflow cells. ``force`` is a SystemVerilog keyword, so the logic's port is force_reset, wired to the channel's force net.
+
+bias_ok detector blind at -40 C inside the channel
+   In the channel the DAC draws 47 uA through the 1 kOhm reference source, so vref sits at 0.553 V instead of 0.6 V. The detector's vref-present NMOS (W = 20 um, L = 1 um) then sinks only 0.27 to 0.68 uA at -40 C (L 1 tables at ss_cold and ff_cold), no more than the detector's pull-up, so kb stalled at 1.17 V and bias_ok stayed low: the drift bench's -40 C run at tt and the supply bench's 1.98 V run at ss_cold gave no output edge at all. The device is now W = 200 um, which gives 2.7 uA at ss_cold, and the operating point at 1.8 V and -40 C shows kb at 8 mV and bias_ok high (drift bench, tt, cold run). It stays off with vref absent, and bias_ok stays low without vref at ff_cold (isrc_restart bench).
+
+Gain error centred between corners
+   With Cr sized at tt by the settle bench, the whole channel's gain error was -1.4 to -1.7% at tt (func bench, between codes 16, 80 and 111) and +1.7% at ss_hot (gain bench), so function_tt read 1.88 LSB against its 2 LSB limit. Cr was raised by 0.9% (29.38 um square) to put the two corners either side of zero. The spread itself comes mostly from the comparator's ramp-side input capacitance, which is still open.
+
+Output edges still lost
+   With the 1 ns step, CI's sign-off run still lost output edges: one period in gain at tt, one in func at ff_hot, four in func at ff_cold, several in dnl at tt and in three mismatch samples, and every code-64 or code-96 edge at ff_cold in drift, supply and gain. The delay of one code also varies by up to 0.9 ns from one period to the next. The saved waveforms of a lost period (func at tt, 2 ns step) show the ramp latch's q node rising over about 15 ns, because a nor3_1 with three series PMOS drives the run RC (25 kOhm and 75 fF) and the a21oi_4 input, and then collapsing inside one accepted step just as the comparator starts to switch, with no fire, held or force edge recorded. Two attempts are recorded so far: resetting the ramp latch from the held out latch (no lost edge in func at tt with a 1 ns step, but the CI losses above remain), and the 1 ns step without bypass (fewer losses, not none). Still open. The next steps are to buffer q ahead of the run RC so that it switches in a gate delay, and to compare a tighter truncation tolerance (trtol) on the same period.
+
+Settled-state table misses process at the other supply
+   The supply bench moves vdd inside its deck, and the settled-state table picks its row by supply and temperature only. At ss_hot, for example, the 1.98 V run starts from the ff_hot row, so the loop starts 0.6 to 1.7% off and the ss and ff supply figures (2.2 to 16 ns) are not valid, as their printed settling errors show. The table needs rows for each process at the other supply. The tt figure, 1.06 ns against 0.5 ns, starts settled (0.087%) and is a true miss, from the comparator and the edge paths being slower at 1.62 V.

@@ -24,12 +24,12 @@ First review
      - A plain Miller OTA with a crossover near f/20 has no margin
      - Serious
      - Nulling resistor in series with Cc, crossover well below f/50, every vgp load counted
-     - loop bench (loop_phase_margin) at every corner, with a transient vref step whose overshoot is printed
+     - loop bench (loop_phase_margin) at every corner, 67 to 81 deg, with a transient vref step whose overshoot is printed
    * - Flip-flops on the edge paths
      - supply_shift at ss_cold, about 0.5 ns from a flip-flop path alone
      - Serious
      - clkgen holds latches driven by a few gates, no flip-flop on clk to rst_g or fire to out
-     - clkgen bench at 1.62 and 1.98 V at every corner, and the supply bench
+     - clkgen bench at 1.62 and 1.98 V at every corner (at most 0.118 ns), and the supply bench (1.06 ns at tt, still missed)
    * - Every channel run pays for start-up
      - Whole-channel runs from t = 0 overrun CI
      - Serious
@@ -38,13 +38,13 @@ First review
    * - Typical function row tighter than the gain target
      - function_tt at code 111 allows 1.8% of gain error
      - Serious
-     - Cr set by simulation against the loop at tt
-     - function_tt in CI
+     - Cr set by simulation, then centred between the tt and ss_hot gain errors
+     - function_tt in CI (1.55 LSB at tt, schematic)
    * - A comparator with no bias reads as fired
      - Power-up, late Vref or a stopped clock give out edges after every clock edge
      - Serious
-     - The comparator output reads below threshold with no bias, bias_ok holds arm low, fire sets out only while the ramp runs
-     - ``make restart``: the channel from zero bias and across a 10 us clock stop, counting false and runt out edges (outside CI, see the design notes)
+     - The comparator output reads below threshold with no bias, bias_ok (behind a settling timer) holds arm low, fire sets out only while the ramp runs, and the ramp latch is emptied only once the out latch holds
+     - comp_at_rest row (comparator with no bias). ``make restart``: the channel from zero bias and across a 10 us clock stop, counting false and runt out edges (outside CI, see the design notes)
    * - fire meets the clock edge
      - Code 111 with a Vref step, or any start-up
      - Serious
@@ -59,7 +59,7 @@ First review
      - The vth-side gate current through the string's Thevenin resistance gives about 1 LSB at mid-scale
      - Serious
      - Neutralising capacitors on the first stage, a 12 kOhm string
-     - func and dnl print INL. The model term comes with the model.
+     - func and dnl print INL (inl_lsb). Not yet: the model's term.
    * - Charge-sharing factor
      - 1 + a/2 is 2.1% off at a = 0.27
      - Minor
@@ -78,8 +78,8 @@ First review
    * - First period after reset
      - B's reset value sets the first ramp
      - Minor
-     - Synchronised release, 16 qualified periods before arm
-     - Not yet: the logic reset test
+     - Synchronised release, bias_ok behind a settling timer and 16 qualified periods before arm
+     - startup bench prints bias_ok_rise_us beside settle_us. Not yet: the logic reset test.
    * - Model insertion delay
      - clkgen and ctrl cells move the insertion delay by about 1 ns between corners
      - Minor
@@ -93,8 +93,8 @@ First review
    * - Reset switch near the leakage budget
      - A short, wide switch leaks at ff_hot
      - Minor
-     - Ron*Cr budget of 0.4 ns at ss_hot with a W = 8 um switch
-     - startup bench prints the leak of the start-up path. The switch leak is not yet measured.
+     - Ron*Cr budget of 0.4 ns at ss_hot with a W = 10 um switch
+     - isrc_reset bench (Ron*Cr 0.23 ns at ss_hot, leak 0.011% of I at ff_hot), outside the configuration
 
 Second review
 -------------

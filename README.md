@@ -50,9 +50,27 @@ The OTA and comparator input pairs are pfet_01v8_lvt rather than pfet_01v8, beca
 
 ## Results
 
-Every figure below is from a schematic simulation of the whole channel, all blocks as transistors and the logic as kit cells, with estimated wire loads. No layout is drawn yet, so no figure is from an extracted layout, and no figure is from the model, which is not built yet. The runs are `signoff sim signoff/nepramp.toml BENCH --corner CORNER`, and the CI run of `signoff run signoff/nepramp.toml` measures every row at every corner.
+Every figure below is from a schematic simulation of the whole channel, all blocks as transistors and the logic as kit cells, with estimated wire loads. No layout is drawn yet, so no figure is from an extracted layout, and no figure is from the model, which is not built yet. They come from the CI run of `signoff run signoff/nepramp.toml` (through `make ci` on a clean clone), which measures every row at every corner. That run ends in SIGNOFF OPEN: everything that fails is listed in `signoff/pending`, with its figure.
 
-RESULTS_TABLE
+| Row | Limit | Figure (schematic) | Status |
+|---|---|---|---|
+| function_tt, worst \|d(n) - d(0) - n*T/128\| at tt | at most 2 LSB | 1.55 LSB | met |
+| function, every corner | at most 6 LSB | 0.44 to 1.55 LSB | met |
+| function_edges, periods without exactly one output edge | 0 | 0 at tt, ss_hot, ss_cold; 1 at ff_hot; 4 at ff_cold | missed |
+| gain_error, codes 16 to 96 | within ±5% | -0.18% tt, +1.44% ss_hot, +0.03% ss_cold, +1.40% ff_hot; ff_cold lost its edges | open |
+| dnl at tt | at most 0.5 LSB | not measured: four codes lost their edges | open |
+| delay_sigma at code 96, 30 samples | at most 0.6 ns | 1.56 ns over 29 samples, raised by two that lost edges | open |
+| temp_drift at code 64 | at most 15 ps/C | 9.4 tt, 14.4 ss_cold; ff_cold lost its edges | open |
+| supply_shift at code 64 | at most 0.5 ns | 1.06 ns at tt | missed |
+| power at tt | at most 1.1 mW | 0.37 mW | met |
+| loop_phase_margin | at least 45 deg | 67.3 to 80.6 deg | met |
+| startup from zero bias | at most 50 us | 7.6 to 10.7 us | met |
+| model_delay, inl_model, jitter | | the model and the jitter estimate are not built yet | open |
+| logic_bench, logic_reset, flow rows | | the logic bench, reset test and flow are not built yet | open |
+
+The project's own rows add these figures from the same run: non-overlap gap 0.94 ns at ff_cold against 1.0 ns (missed), clk-to-rst_g and fire-to-out shifts at most 0.114 and 0.118 ns (met, 0.15 ns allowed), run's hold margin at least 1.76 ns (met), vth settling after the 111-to-0 step 4.05 to 8.7 ns against 4 ns (missed), code 0 after code 111 moved 0.28 LSB at tt and 4.3 LSB at ss_hot against 0.1 LSB (missed), the comparator at rest at most 0.4 mV (met), and the settling error at the first measured edge 0.013 to 0.105% against 0.05% (missed at tt and ff_hot).
+
+From zero bias at tt (`make restart`, schematic), bias_ok rose at 8.3 us and the first output edge came at 10.2 us, within 0.11 ns of the settled delay, with no false or runt edge and no edge while the clock was stopped.
 
 ## Using it
 
