@@ -16,28 +16,6 @@ LEAVES = ["circuits/nepramp_ota.spice", "circuits/nepramp_isrc.spice", "circuits
           "build/ctrl/nepramp_ctrl.spice"]
 
 
-def compose(deck_path, entry):
-    lines = Path(deck_path).read_text().splitlines()
-    title, body = lines[0], lines[1:]
-    cells = Path(kit.pdk_root()).parent.parent / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    head = [title, kit.header(entry), f".include {cells}"]
-    for leaf in LEAVES:
-        path = ROOT / leaf
-        if not path.is_file():
-            raise SystemExit(f"longrun: {leaf} is missing")
-        head.append(f".include {path}")
-    resolved = []
-    for line in body:
-        match = re.match(r"^\.include\s+(\S+)", line, flags=re.I)
-        if match and not match.group(1).startswith("/"):
-            target = ROOT / match.group(1)
-            if not target.is_file():
-                raise SystemExit(f"longrun: {match.group(1)} is missing")
-            line = f".include {target}"
-        resolved.append(line)
-    return "\n".join(head + resolved) + "\n"
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck")
@@ -50,7 +28,7 @@ def main():
     folder = ROOT / args.out / Path(args.deck).stem / args.corner
     print(f"longrun: {args.deck} at {args.corner} in {folder}", flush=True)
     started = time.time()
-    log = kit.run(compose(args.deck, entry), folder)
+    log = kit.run(kit.compose(ROOT / args.deck, entry, LEAVES), folder)
     if re.search(r"^\s*error", log, flags=re.M | re.I):
         print(f"longrun: ngspice reported an error, see {folder}/run.log")
         return 1

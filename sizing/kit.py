@@ -1,6 +1,7 @@
 """Kit corners for plain ngspice runs"""
 
 import os
+import re
 import subprocess
 import tomllib
 from pathlib import Path
@@ -73,6 +74,20 @@ def header(entry, mismatch=False):
         f".param vdd={entry['vdd']}",
     ]
     return "\n".join(lines) + "\n"
+
+
+def compose(deck_path, entry, leaves=()):
+    """A bench deck for plain ngspice: corner models, kit cells and leaf cells ahead of its body,
+    every relative include made absolute."""
+    lines = Path(deck_path).read_text().split("\n")
+    cells = pdk_root().parent.parent / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    head = [lines[0], header(entry), f".include {cells}"]
+    for leaf in leaves:
+        if not (ROOT / leaf).is_file():
+            raise SystemExit(f"{leaf} is missing")
+        head.append(f".include {ROOT / leaf}")
+    body = [re.sub(r"^\.include\s+(?![/$])(\S+)", lambda match: f".include {ROOT / match[1]}", line) for line in lines[1:]]
+    return "\n".join(head + body)
 
 
 def run(deck_text, folder, name="run"):

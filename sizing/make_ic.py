@@ -1,6 +1,5 @@
 """Initial conditions of the current-source loop for whole-channel benches"""
 
-import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -10,7 +9,6 @@ import kit
 
 ROOT = kit.ROOT
 DECK = ROOT / "benches" / "settle.sp"
-CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # settle deck's figure, and the node it stands for in a channel named xchan
 NODES = {
@@ -40,17 +38,9 @@ def rows():
     return found
 
 
-def deck(entry):
-    """The settle deck with this row's models and the kit's cells, its includes made absolute."""
-    lines = DECK.read_text().split("\n")
-    body = [re.sub(r"^\.include\s+(?![/$])(\S+)", lambda match: f".include {ROOT / match[1]}", line) for line in lines[1:]]
-    cells = Path(os.environ.get("PDK_ROOT", "")) / CELLS
-    return "\n".join([lines[0], kit.header(entry), f".include {cells}", *body])
-
-
 def settle(entry, out):
     print(f"  {entry['name']}: {entry['process']}, {entry['vdd']:g} V, {entry['temp']:g} C", flush=True)
-    log = kit.run(deck(entry), out / "runs" / entry["name"], "settle")
+    log = kit.run(kit.compose(DECK, entry), out / "runs" / entry["name"], "settle")
     values = {}
     for name in NODES:
         match = re.search(rf"^ic_{name}\s*=\s*([-+0-9.eE]+)", log, re.M)
