@@ -5,9 +5,13 @@ BUILD := build
 LIB_TT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIG := signoff/nepramp.toml
 
-.PHONY: all tables ctrl ic test signoff demo clean ci restart
+.PHONY: all setup tables ctrl ic test signoff demo clean ci restart
 
 all: tables ctrl ic
+
+# Python packages that the scripts and tests import
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy matplotlib pytest
 
 # sizing tables
 tables: $(BUILD)/tables/headroom.txt $(BUILD)/tables/delay_sky130_fd_sc_hd.csv
@@ -49,14 +53,14 @@ signoff: all
 	done
 
 # channel at tt: delays for a few codes
-demo: all
+demo: setup all
 	signoff sim $(CONFIG) func --corner tt
 
 clean:
 	rm -rf $(BUILD)
 
 # everything that CI runs
-ci:
+ci: setup
 	$(MAKE) clean
 	$(MAKE) all
 	$(MAKE) test

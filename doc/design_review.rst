@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reading and hand calculation, and a second reading of the plan and the specification added four cases. This table keeps each finding with its failing case, its severity, the fix that the design carries, and the test or run that covers it. "Not yet" names the part of the work that will cover it. Figures that these runs produced are in the design notes, each with the run that made it.
+The design in "Nepramp channel architecture" was reviewed before any circuit was drawn, by reading and hand calculation, and a second reading of it beside "Nepramp specification" added four cases. This table keeps each finding with its failing case, its severity, the fix that the design carries, and the test or run that covers it. "Not yet" names the part of the work that will cover it. Figures that these runs produced are in the design notes, each with the run that made it.
 
 First review
 ------------

@@ -76,13 +76,13 @@ From zero bias at tt (`make restart`, schematic), bias_ok rose at 8.3 us and the
 
 Two tools beside the kit are needed: ngspice and Yosys, and `signoff`, the project's sign-off command, which judges every row of the specification at every corner. Only a run whose last line reads SIGNOFF PASS is signed off. Until then `signoff run` ends in SIGNOFF OPEN, which means that everything that failed is listed in `signoff/pending`.
 
-To run the channel at tt and print its delays for a few codes (0, 16, 48, 80, 111 and 0):
+To install the Python packages, build what the channel needs, run it at tt and print its delays for a few codes (0, 16, 48, 80, 111 and 0):
 
 ```
 make demo
 ```
 
-To run the tests, as CI does (set-up, tables, logic netlist, initial conditions, the known-answer tests and `signoff run` on every configuration):
+To run the tests, as CI does (Python packages, tables, logic netlist, initial conditions, the known-answer tests and `signoff run` on every configuration):
 
 ```
 make ci
