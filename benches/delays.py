@@ -137,8 +137,10 @@ def function_figures(rows):
     worst = 0.0
     for code, delay in delays.items():
         worst = max(worst, abs(delay - delays[0] - code * LSB) / LSB)
-    return {"worst_error_lsb": worst, "bad_periods": bad_periods(rows), "inl_lsb": inl_lsb(delays),
-            "delay_code0_ns": delays[0] * 1e9, "reset_memory_lsb": reset_memory_lsb(rows)}
+    figures = {"worst_error_lsb": worst, "bad_periods": bad_periods(rows), "inl_lsb": inl_lsb(delays),
+               "reset_memory_lsb": reset_memory_lsb(rows)}
+    figures.update({f"delay_code{code}_ns": delays[code] * 1e9 for code in sorted(delays)})
+    return figures
 
 
 def inl_lsb(delays):

@@ -2,7 +2,7 @@
 
 Nepramp is transistor-level IP for SKY130: one channel of a programmable phase delay for a four-phase buck controller. From a 10 MHz clock it delays each rising edge by n/128 of the period, for codes 0 to 111 (LSB 0.78 ns), with no calibration. A switched-capacitor current source sets the slope of a ramp to f·Vref, and a resistor-string DAC on the same Vref sets the comparator's threshold, so the delay rests on the clock period and on capacitor and resistor ratios.
 
-The whole channel is built as hand-written ngspice subcircuits of kit devices, with its control logic synthesised to kit standard cells. It works at the typical corner. Corners, mismatch and layout are the next steps, and every figure not yet met is listed in `signoff/pending`.
+The whole channel is built as hand-written ngspice subcircuits of kit devices, with its control logic synthesised to kit standard cells. At the typical corner it meets its function row, but output edges are still lost now and then, most at ff_cold. Corners, mismatch and layout are the next steps, and every figure not yet met is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -74,7 +74,7 @@ From zero bias at tt (`make restart`, schematic), bias_ok rose at 8.3 us and the
 
 ## Using it
 
-Two tools beside the kit are needed: ngspice and Yosys, and `signoff`, the project's sign-off command, which judges every row of the specification at every corner. Only a run whose last line reads SIGNOFF PASS is signed off. Until then `signoff run` ends in SIGNOFF OPEN, which means that everything that failed is listed in `signoff/pending`.
+Three tools beside the kit are needed: ngspice, Yosys and `signoff`, the project's sign-off command, which judges every row of the specification at every corner. Only a run whose last line reads SIGNOFF PASS is signed off. Until then `signoff run` ends in SIGNOFF OPEN, which means that everything that failed is listed in `signoff/pending`.
 
 To install the Python packages, build what the channel needs, run it at tt and print its delays for a few codes (0, 16, 48, 80, 111 and 0):
 
@@ -88,7 +88,7 @@ To run the tests, as CI does (Python packages, tables, logic netlist, initial co
 make ci
 ```
 
-`make restart` runs the channel from zero bias through a 10 us clock stop (about 50 us of simulation, outside CI). `make tables` writes the gm/ID and gate-delay tables into build/tables and prints each input pair's headroom at every corner.
+`make restart` runs the channel from zero bias through a 10 us clock stop (40 us of simulation, about 45 minutes, outside CI). `make tables` writes the gm/ID and gate-delay tables into build/tables and prints each input pair's headroom at every corner.
 
 ## Repository
 
