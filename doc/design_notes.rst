@@ -144,3 +144,8 @@ Output edges still lost
 
 Settled-state table misses process at the other supply
    The supply bench moves vdd inside its deck, and the settled-state table picks its row by supply and temperature only. At ss_hot, for example, the 1.98 V run starts from the ff_hot row, so the loop starts 0.6 to 1.7% off and the ss and ff supply figures (2.2 to 16 ns) are not valid, as their printed settling errors show. The table needs rows for each process at the other supply. The tt figure, 1.06 ns against 0.5 ns, starts settled (0.087%) and is a true miss, from the comparator and the edge paths being slower at 1.62 V.
+
+Zero bias and a stopped clock
+-----------------------------
+
+``make restart`` runs the channel at tt from every node at zero, with a 1 us supply ramp, code 64, and the clock stopped from 12.02 to 22.02 us, for 40 us (schematic, 2970 s of CPU). bias_ok rose at 8.3 us and the first output edge came at 10.21 us, within 0.11 ns of the settled 55.43 ns. bias_ok fell 1.4 us after the clock stopped, no output edge came during the stop, and the first output edge after the restart came 15.29 us (153 periods) later. The run counted no false edge (a delay more than 2 ns from the settled one) and no pulse narrower than 5 ns. A first run of 36 us ended before the output came back, so the run was lengthened.

@@ -44,7 +44,7 @@ First review
      - Power-up, late Vref or a stopped clock give out edges after every clock edge
      - Serious
      - The comparator output reads below threshold with no bias, bias_ok (behind a settling timer) holds arm low, fire sets out only while the ramp runs, and the ramp latch is emptied only once the out latch holds
-     - comp_at_rest row (comparator with no bias). ``make restart``: the channel from zero bias and across a 10 us clock stop, counting false and runt out edges (outside CI, see the design notes)
+     - comp_at_rest row (comparator with no bias). ``make restart``: the channel from zero bias and across a 10 us clock stop at tt, no false or runt out edge, output back 15.3 us after the restart (outside CI, see the design notes)
    * - fire meets the clock edge
      - Code 111 with a Vref step, or any start-up
      - Serious

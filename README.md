@@ -70,7 +70,7 @@ Every figure below is from a schematic simulation of the whole channel, all bloc
 
 The project's own rows add these figures from the same run: non-overlap gap 0.94 ns at ff_cold against 1.0 ns (missed), clk-to-rst_g and fire-to-out shifts at most 0.114 and 0.118 ns (met, 0.15 ns allowed), run's hold margin at least 1.76 ns (met), vth settling after the 111-to-0 step 4.05 to 8.7 ns against 4 ns (missed), code 0 after code 111 moved 0.28 LSB at tt and 4.3 LSB at ss_hot against 0.1 LSB (missed), the comparator at rest at most 0.4 mV (met), and the settling error at the first measured edge 0.013 to 0.105% against 0.05% (missed at tt and ff_hot).
 
-From zero bias at tt (`make restart`, schematic), bias_ok rose at 8.3 us and the first output edge came at 10.2 us, within 0.11 ns of the settled delay, with no false or runt edge and no edge while the clock was stopped.
+From zero bias at tt (`make restart`, schematic, 40 us with the clock stopped from 12 to 22 us), the first output edge came at 10.2 us, within 0.11 ns of the settled delay of 55.43 ns at code 64. There was no false or runt edge and no edge while the clock was stopped, and the output came back 15.3 us (153 periods) after the clock restarted.
 
 ## Using it
 
