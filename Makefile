@@ -73,5 +73,5 @@ ci: setup
 	exit $$status
 
 # zero bias and a 10 us clock stop, at tt (40 us of the whole channel)
-restart: all
+restart: setup ctrl
 	$(PYTHON) flow/longrun.py benches/restart.sp --corner tt --post $(PYTHON) benches/delays.py restart --stop 12.02e-6 --restart 22.02e-6

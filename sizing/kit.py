@@ -86,7 +86,14 @@ def compose(deck_path, entry, leaves=()):
         if not (ROOT / leaf).is_file():
             raise SystemExit(f"{leaf} is missing")
         head.append(f".include {ROOT / leaf}")
-    body = [re.sub(r"^\.include\s+(?![/$])(\S+)", lambda match: f".include {ROOT / match[1]}", line) for line in lines[1:]]
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"^\.include\s+(?![/$])(\S+)", line)
+        if match:
+            if not (ROOT / match[1]).is_file():
+                raise SystemExit(f"{match[1]} is missing")
+            line = f".include {ROOT / match[1]}"
+        body.append(line)
     return "\n".join(head + body)
 
 
