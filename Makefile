@@ -5,9 +5,9 @@ BUILD := build
 LIB_TT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIG := signoff/nepramp.toml
 
-.PHONY: all setup tables ctrl ic test signoff demo clean ci restart
+.PHONY: all setup tables ctrl ic test signoff demo clean ci restart convergence crossed sigma-split
 
-all: tables ctrl ic
+all: tables ctrl ic layout
 
 # Python packages that the scripts and tests import
 setup:
@@ -38,8 +38,18 @@ $(BUILD)/ctrl/nepramp_ctrl.spice: $(BUILD)/ctrl/nepramp_ctrl.v flow/netlist2spic
 # settled loop state for whole-channel benches
 ic: $(BUILD)/ic/nepramp_ic.spice
 
-$(BUILD)/ic/nepramp_ic.spice: sizing/make_ic.py sizing/kit.py benches/settle.sp circuits/nepramp_ota.spice circuits/nepramp_isrc.spice circuits/nepramp_ramp.spice circuits/nepramp_comp.spice
+$(BUILD)/ic/nepramp_ic.spice: sizing/make_ic.py sizing/kit.py benches/settle.sp benches/dac_load.sp $(BUILD)/ctrl/nepramp_ctrl.spice circuits/nepramp_ota.spice circuits/nepramp_isrc.spice circuits/nepramp_ramp.spice circuits/nepramp_comp.spice circuits/nepramp_dac.spice circuits/nepramp_clkgen.spice
 	$(PYTHON) sizing/make_ic.py $@
+
+# drawn ramp cell
+.PHONY: layout
+layout: $(BUILD)/layout/nepramp_ramp.gds
+
+$(BUILD)/layout/nepramp_ramp.gds: layout/nepramp_ramp.tcl
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/nepramp_ramp.tcl < /dev/null > magic.log 2>&1
+	grep '^nepramp_ramp' $(BUILD)/layout/magic.log
+	grep -q '^nepramp_ramp: wrote' $(BUILD)/layout/magic.log
 
 # known-answer tests of the measurement scripts
 test:
@@ -75,3 +85,15 @@ ci: setup
 # zero bias and a 10 us clock stop, at tt (40 us of the whole channel)
 restart: setup ctrl
 	$(PYTHON) flow/longrun.py benches/restart.sp --corner tt --post $(PYTHON) benches/delays.py restart --stop 12.02e-6 --restart 22.02e-6
+
+# func at tt and ff_cold with the chosen solver settings against a four times finer step (about an hour on four cores)
+convergence: setup ctrl ic
+	$(PYTHON) flow/convergence.py --reference 0.0625n --candidate chosen:0.25n
+
+# each block's shortest bench where process, supply, temperature and passives cross
+crossed: setup
+	$(PYTHON) flow/crossed.py
+
+# delay sigma at code 96 split into its block parts, 30 seeds at tt
+sigma-split: setup
+	$(PYTHON) flow/sigma_split.py

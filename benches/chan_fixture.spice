@@ -1,9 +1,12 @@
 * Channel fixture
 
 * KLU halves the whole channel's run time.
-* Keep device bypass off and the step at 1 ns or less: with either, the out latch and the ramp latch
-* were seen to resolve inside one accepted step, losing output edges.
-.option klu
+* Keep device bypass off, the maximum step at 0.5 ns and trtol at 1. With bypass, or a 1 ns step at the
+* default trtol, a latch of the clock generator was seen to resolve inside one accepted step and lose
+* an output edge. These settings were chosen against a reference at a four times finer step (design
+* notes, solver settings), and benches/settle.sp uses them too.
+.option klu trtol=1
+.csparam max_step = 0.5n
 
 .param tclk=100n
 .param tnow=27
@@ -12,7 +15,10 @@
 .param supply_ramp=1n
 .param clock_stop=1
 .param clock_restart=2
-.param reset_release=200n
+* rst_n stays high unless a deck lowers reset_level, because whole-channel runs start the logic
+* armed from its initial conditions
+.param reset_level={vdd}
+.param reset_release=20n
 
 * supply and reference
 vsupply vdd 0 pwl(0 {supply_start} {supply_ramp} {vdd})
@@ -24,7 +30,7 @@ vclkpulse clk_pulse 0 pulse(0 {vdd} {tclk/2} 200p 200p {tclk/2-200p} {tclk})
 vclkgate clk_gate 0 pwl(0 1 {clock_stop} 1 {clock_stop+200p} 0 {clock_restart} 0 {clock_restart+200p} 1)
 bclksrc clk_src 0 v={v(clk_pulse)*v(clk_gate)}
 rclk clk_src clk 1k
-vrstsrc rst_src 0 pwl(0 0 {reset_release} 0 {reset_release+200p} {vdd})
+vrstsrc rst_src 0 pwl(0 {reset_level} {reset_release} {reset_level} {reset_release+200p} {vdd})
 rrst rst_src rst_n 1k
 
 * code pins through 1 kOhm

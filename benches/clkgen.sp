@@ -122,8 +122,37 @@ foreach run 1 2 3
   if q_rise < 0 | run_rise < 0 | q_fall < 0 | run_fall < 0
     let failed = failed + 1
   end
-  let run_delay = 1e9*min(run_rise - q_rise, run_fall - q_fall)
-  echo run delay $&run_delay ns
+  let run_delay_rise = 1e9*(run_rise - q_rise)
+  let run_delay_fall = 1e9*(run_fall - q_fall)
+  echo run delay $&run_delay_rise ns after the ramp starts, $&run_delay_fall ns after it stops
+
+  * ramp latch q, 10 to 90% of both edges in period 2
+  let low_level = 0.1*$level
+  let high_level = 0.9*$level
+  let q_rise_start = -1
+  let q_rise_end = -1
+  let q_fall_start = -1
+  let q_fall_end = -1
+  meas tran q_rise_start when v(xdut.q)=$&low_level rise=1 from=100n
+  meas tran q_rise_end when v(xdut.q)=$&high_level rise=1 from=100n
+  meas tran q_fall_start when v(xdut.q)=$&high_level fall=1 from=110n
+  meas tran q_fall_end when v(xdut.q)=$&low_level fall=1 from=110n
+  if q_rise_start < 0 | q_rise_end < 0 | q_fall_start < 0 | q_fall_end < 0
+    let failed = failed + 1
+  end
+  let q_slew = 1e9*max(q_rise_end - q_rise_start, q_fall_end - q_fall_start)
+  echo ramp latch q slews in $&q_slew ns
+
+  * the edge pulse clears out before fire in periods 2 and 4
+  let uncleared = 0
+  meas tran out_low_2 min v(out) from=108n to=124n
+  meas tran out_low_4 min v(out) from=308n to=324n
+  if out_low_2 > half
+    let uncleared = uncleared + 1
+  end
+  if out_low_4 > half
+    let uncleared = uncleared + 1
+  end
 
   * normal periods 2 and 4 give one out edge each
   let missed = 0
@@ -164,7 +193,10 @@ foreach run 1 2 3
   set gap_min_$tag = "$&gap_min"
   set gap_max_$tag = "$&gap_max"
   set width_$tag = "$&width"
-  set run_delay_$tag = "$&run_delay"
+  set run_delay_rise_$tag = "$&run_delay_rise"
+  set run_delay_fall_$tag = "$&run_delay_fall"
+  set q_slew_$tag = "$&q_slew"
+  set uncleared_$tag = "$&uncleared"
   set missed_$tag = "$&missed"
   set blocked_out_$tag = "$&blocked_out"
   set blocked_rstg_$tag = "$&blocked_rstg"
@@ -181,11 +213,20 @@ else
   let fire_to_out_ns_hi = $fire_to_out_hi
   let clk_to_rstg_shift_ns = clk_to_rstg_ns_lo - clk_to_rstg_ns_hi
   let fire_to_out_shift_ns = fire_to_out_ns_lo - fire_to_out_ns_hi
-  let gap_ns_min = $gap_min_own
-  let gap_ns_max = $gap_max_own
+  let gap_ns_min_lo = $gap_min_lo
+  let gap_ns_min_hi = $gap_min_hi
+  let gap_ns_max_lo = $gap_max_lo
+  let gap_ns_max_hi = $gap_max_hi
+  let gap_ns_min = min(min(gap_ns_min_lo, gap_ns_min_hi), $gap_min_own)
+  let gap_ns_max = max(max(gap_ns_max_lo, gap_ns_max_hi), $gap_max_own)
   let pulse_ns = $width_own
+  let pulse_ns_min = min($width_lo, $width_hi)
   let pulse_ns_max = max($width_lo, $width_hi)
-  let run_delay_ns = $run_delay_own
+  let run_delay_ns_rise = $run_delay_rise_own
+  let run_delay_ns_fall = $run_delay_fall_own
+  let run_delay_ns = min(run_delay_ns_rise, run_delay_ns_fall)
+  let q_slew_ns = max(max($q_slew_lo, $q_slew_hi), $q_slew_own)
+  let uncleared_periods = $uncleared_lo + $uncleared_hi + $uncleared_own
   let missed_periods = $missed_lo + $missed_hi + $missed_own
   let blocked = $blocked_out_lo + $blocked_out_hi + $blocked_out_own
   let forced_out_edges = blocked - 10*floor(blocked/10)
@@ -195,8 +236,9 @@ else
   let unarmed_rstg_falls = floor(blocked/10)
   print clk_to_rstg_ns_lo clk_to_rstg_ns_hi clk_to_rstg_shift_ns
   print fire_to_out_ns_lo fire_to_out_ns_hi fire_to_out_shift_ns
-  print gap_ns_min gap_ns_max pulse_ns pulse_ns_max run_delay_ns
-  print forced_out_edges forced_rstg_falls unarmed_out_edges unarmed_rstg_falls missed_periods
+  print gap_ns_min_lo gap_ns_max_lo gap_ns_min_hi gap_ns_max_hi gap_ns_min gap_ns_max
+  print pulse_ns pulse_ns_min pulse_ns_max run_delay_ns_rise run_delay_ns_fall run_delay_ns q_slew_ns
+  print forced_out_edges forced_rstg_falls unarmed_out_edges unarmed_rstg_falls missed_periods uncleared_periods
 end
 .endc
 .end

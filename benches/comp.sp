@@ -4,23 +4,35 @@ Comparator delay against the threshold tap
 vsup vdd 0 {vdd}
 vdut vddc 0 {vdd}
 vnob vddn 0 {vdd}
+vcin vddi 0 {vdd}
 
-* bias generator, 12 uA into four mirror units with their cascodes
-ibias vgp 0 12u
-xr0 nr0 vgp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
-xr1 nr1 vgp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
-xr2 nr2 vgp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
-xr3 nr3 vgp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
-xc0 vgp vgc nr0 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
-xc1 vgp vgc nr1 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
-xc2 vgp vgc nr2 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
-xc3 vgp vgc nr3 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
-icasc vgc 0 3u
-xcd vgc vgc vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.44 as=0.44 pd=3.58 ps=3.58 nf=1
+* loop current at the corner's MIM capacitance, with vref at its value in the channel
+.param csc = {sw_cap_mim_ca*pow(21.5 + sw_cap_mim_dw*1e6, 2)}
+.param iloop = {2*csc*10e6*0.553/(1 - 0.14/2)}
+
+* mirror reference branch as in the ramp, four units with their cascodes
+ibias vgp 0 {iloop}
+xr0 nr vgp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1
+xr1 nr vgp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1
+xr2 nr vgp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1
+xr3 nr vgp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1
+xc0 vgp vgc nr vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 nf=1
+xc1 vgp vgc nr vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 nf=1
+xc2 vgp vgc nr vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 nf=1
+xc3 vgp vgc nr vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 nf=1
+cwvgp vgp 0 30f
+
+* cascode gate legs of the current source
+xmpb vbn vgp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=10 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
+xmnb vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+xmgs vgc vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+xmgb vgc vgc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=19 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+cwvgc vgc 0 30f
 
 * ramp node, emptied after each crossing
-* Periods of 100 ns cross taps 2, 66 and 113, then tap 66 again from a stiff source.
-vramp rampsrc 0 pwl(0 0 20n 0 30n 0.06 31n 0 120n 0 182n 0.372 183n 0 220n 0 315n 0.57 316n 0 320n 0 382n 0.372 383n 0)
+* Periods of 100 ns cross taps 2, 66 and 113, then tap 66 again from a stiff source,
+* held past the crossing so that fire's settled high level can be read.
+vramp rampsrc 0 pwl(0 0 20n 0 30n 0.06 31n 0 120n 0 182n 0.372 183n 0 220n 0 315n 0.57 316n 0 320n 0 382n 0.372 405n 0.372 406n 0)
 rramp rampsrc ramp 1k
 cramp ramp 0 2p
 
@@ -43,22 +55,29 @@ sst tstiff vth cs 0 swtap
 .model swtap sw vt=0.5 vh=0.1 ron=1 roff=1e12
 cth vth 0 0.1p
 
-* device under test and its load
+* device under test and its load, the clock generator's nand2 and the wires to it
 xdut vddc 0 ramp vth vgp vgc fire nepramp_comp
-xload fire vdd 0 0 vdd vdd nload sky130_fd_sc_hd__nand2_1
-cfire fire 0 5f
+xload fire vdd 0 0 vdd vdd nload sky130_fd_sc_hd__nand2_2
+cfire fire 0 15f
 
 * copy with no bias current
 xnob vddn 0 ramp tapn vddn vgc firen nepramp_comp
 vtapn tapn 0 0.2
-xloadn firen vdd 0 0 vdd vdd nloadn sky130_fd_sc_hd__nand2_1
-cfiren firen 0 5f
+xloadn firen vdd 0 0 vdd vdd nloadn sky130_fd_sc_hd__nand2_2
+cfiren firen 0 15f
+
+* copy whose ramp pin is driven at 6 mV/ns below a stiff tap 66
+vrampi rampi 0 pwl(0 0 20n 0 70n 0.3)
+vthi vthi 0 0.309375
+xcin vddi 0 rampi vthi vgp vgc firei nepramp_comp
+xloadi firei vdd 0 0 vdd vdd nloadi sky130_fd_sc_hd__nand2_2
+cfirei firei 0 15f
 
 .csparam vhalf = {vdd/2}
 
 .control
 set num_threads=1
-save v(ramp) v(vth) v(fire) v(firen) v(vgp) v(vgc) i(vdut)
+save v(ramp) v(vth) v(fire) v(firen) v(vgp) v(vgc) i(vdut) i(vrampi)
 tran 10p 420n 0 20p
 
 * crossings of the ramp through each unloaded tap, and fire's rising edges
@@ -104,6 +123,26 @@ let bow = (d66 - d66s) / 0.78125
 echo "vth_cin_ff = $&cin"
 echo "vth_bow_lsb = $&bow"
 
+* ramp-side input capacitance, 0.25 to 0.05 V below the tap
+let ramp_cin = -1
+meas tran iramp avg i(vrampi) from=29.896n to=63.229n
+let ramp_cin = -iramp / 6e6 * 1e15
+if ramp_cin le 0
+  echo "error: no current into the ramp pin"
+  quit 1
+end
+echo "ramp_cin_ff = $&ramp_cin"
+
+* fire's level 20 ns after the stiff period's edge
+let thigh = tf4 + 20n
+let fh = -1
+meas tran fh find v(fire) at=thigh
+if fh lt 0
+  echo "error: no fire level after the stiff period's edge"
+  quit 1
+end
+echo "fire_high_v = $&fh"
+
 * fire cleared before each ramp
 meas tran fl2 find v(fire) at=115n
 meas tran fl3 find v(fire) at=215n
@@ -126,6 +165,7 @@ meas tran vgphi max v(vgp) from=305n to=330n
 meas tran vgplo min v(vgp) from=305n to=330n
 let kick = max(vgphi - vgp0, vgp0 - vgplo) * 1e3
 echo "vgp_kick_mv = $&kick"
+rusage totaltime
 .endc
 
 .end

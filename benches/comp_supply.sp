@@ -3,18 +3,28 @@ Comparator delay shift over the supply range
 * supply, stepped between runs
 vsup vdd 0 1.62
 
-* bias generator, 12 uA into four mirror units with their cascodes
-ibias vgp 0 12u
-xr0 nr0 vgp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
-xr1 nr1 vgp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
-xr2 nr2 vgp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
-xr3 nr3 vgp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
-xc0 vgp vgc nr0 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
-xc1 vgp vgc nr1 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
-xc2 vgp vgc nr2 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
-xc3 vgp vgc nr3 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
-icasc vgc 0 3u
-xcd vgc vgc vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.44 as=0.44 pd=3.58 ps=3.58 nf=1
+* loop current at the corner's MIM capacitance, with vref at its value in the channel
+.param csc = {sw_cap_mim_ca*pow(21.5 + sw_cap_mim_dw*1e6, 2)}
+.param iloop = {2*csc*10e6*0.553/(1 - 0.14/2)}
+
+* mirror reference branch as in the ramp, four units with their cascodes
+ibias vgp 0 {iloop}
+xr0 nr vgp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1
+xr1 nr vgp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1
+xr2 nr vgp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1
+xr3 nr vgp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1
+xc0 vgp vgc nr vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 nf=1
+xc1 vgp vgc nr vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 nf=1
+xc2 vgp vgc nr vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 nf=1
+xc3 vgp vgc nr vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 nf=1
+cwvgp vgp 0 30f
+
+* cascode gate legs of the current source
+xmpb vbn vgp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=10 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
+xmnb vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+xmgs vgc vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+xmgb vgc vgc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=19 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+cwvgc vgc 0 30f
 
 * ramp node rising at 6 mV/ns through tap 66
 vramp rampsrc 0 pwl(0 0 10n 0 72n 0.372)
@@ -26,45 +36,63 @@ vtap tap 0 0.309375
 rth tap vth 7.49k
 cth vth 0 0.1p
 
-* device under test and its load
+* device under test and its load, the clock generator's nand2 and the wires to it
 xdut vdd 0 ramp vth vgp vgc fire nepramp_comp
-xload fire vdd 0 0 vdd vdd nload sky130_fd_sc_hd__nand2_1
-cfire fire 0 5f
+xload fire vdd 0 0 vdd vdd nload sky130_fd_sc_hd__nand2_2
+cfire fire 0 15f
+
+* copy whose ramp pin is driven at 6 mV/ns below a stiff tap 66
+vrampi rampi 0 pwl(0 0 10n 0 60n 0.3)
+vthi vthi 0 0.309375
+xcin vdd 0 rampi vthi vgp vgc firei nepramp_comp
+xloadi firei vdd 0 0 vdd vdd nloadi sky130_fd_sc_hd__nand2_2
+cfirei firei 0 15f
 
 .control
 set num_threads=1
-save v(ramp) v(fire)
+save v(ramp) v(fire) i(vrampi)
 
-* delay at 1.62 V
+* delay and ramp-side capacitance at 1.62 V
 tran 10p 72n 0 20p
 let tc = -1
 let tf = -1
+let iramp = 1
 meas tran tc when v(ramp)=0.309375 rise=1
 meas tran tf when v(fire)=0.81 rise=1
-if tc lt 0 or tf lt 0
-  echo "error: no crossing or no fire edge at 1.62 V"
+meas tran iramp avg i(vrampi) from=19.896n to=53.229n
+if tc lt 0 or tf lt 0 or iramp ge 0
+  echo "error: no crossing, no fire edge or no ramp current at 1.62 V"
   quit 1
 end
 let dlow = (tf - tc) * 1e9
+let clow = -iramp / 6e6 * 1e15
 set dlowtext = "$&dlow"
+set clowtext = "$&clow"
 
-* delay at 1.98 V
+* the same at 1.98 V
 alter vsup dc = 1.98
 tran 10p 72n 0 20p
 let tc = -1
 let tf = -1
+let iramp = 1
 meas tran tc when v(ramp)=0.309375 rise=1
 meas tran tf when v(fire)=0.99 rise=1
-if tc lt 0 or tf lt 0
-  echo "error: no crossing or no fire edge at 1.98 V"
+meas tran iramp avg i(vrampi) from=19.896n to=53.229n
+if tc lt 0 or tf lt 0 or iramp ge 0
+  echo "error: no crossing, no fire edge or no ramp current at 1.98 V"
   quit 1
 end
 let dhigh = (tf - tc) * 1e9
+let chigh = -iramp / 6e6 * 1e15
 
 echo "delay_ns_1v62 = $dlowtext"
 echo "delay_ns_1v98 = $&dhigh"
 let shift = (dhigh - $dlowtext) * 1e3
 echo "supply_shift_ps = $&shift"
+echo "ramp_cin_ff_1v62 = $clowtext"
+echo "ramp_cin_ff_1v98 = $&chigh"
+let cshift = chigh - $clowtext
+echo "ramp_cin_shift_ff = $&cshift"
 .endc
 
 .end

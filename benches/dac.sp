@@ -4,6 +4,7 @@ Threshold DAC tap error and settling
 vsup vdd 0 {vdd}
 vvref vrefsrc 0 0.6
 rvref vrefsrc vref 1k
+xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ the current source's vref decoupling, about 1.8 pF
 
 * code bits, one 40 ns window a code: 0 111 0 1 63 64 110 127
 vb0 s0 0 pwl(0 0 40n 0 40.2n {vdd} 80n {vdd} 80.2n 0 120n 0 120.2n {vdd} 200n {vdd} 200.2n 0 280n 0 280.2n {vdd})
@@ -47,10 +48,13 @@ xn5 c5 0 0 vdd vdd selb5 sky130_fd_sc_hd__inv_4
 xn6 c6 0 0 vdd vdd selb6 sky130_fd_sc_hd__inv_4
 
 * device under test
-xdut vref 0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 selb0 selb1 selb2 selb3 selb4 selb5 selb6 vth nepramp_dac
+xdut vdd 0 vref sel0 sel1 sel2 sel3 sel4 sel5 sel6 selb0 selb1 selb2 selb3 selb4 selb5 selb6 vth nepramp_dac
 
 * comparator vth input
 cload vth 0 0.1p
+
+* test current out of vth at code 64, for the mid-scale source resistance
+itest vth 0 pwl(0 0 204n 0 205n 2u 219.5n 2u 220.5n 0)
 
 .csparam vhalf = {vdd/2}
 
@@ -88,6 +92,22 @@ end
 let current = 1e9
 meas tran current find i(vvref) at=39.5n
 let string_ua = -1e6*current
+if current > 1e8
+  let missing = missing + 1
+end
+
+* source resistance at vth, code 64, against the settled level at the window's end
+let quiet = 1e9
+let loaded = 1e9
+meas tran quiet find v(vth) at=239.5n
+meas tran loaded find v(vth) at=219.5n
+let string_thevenin_kohm = (quiet - loaded)/2e-6/1e3
+if quiet > 1e8
+  let missing = missing + 1
+end
+if loaded > 1e8
+  let missing = missing + 1
+end
 
 * settling after the step up, 0 to 111
 let start = 1e9
@@ -125,6 +145,7 @@ else
   print settle_ns_up
   print settle_ns_down
   print string_ua
+  print string_thevenin_kohm
 end
 .endc
 .end

@@ -10,7 +10,7 @@ import numpy as np
 
 PERIOD = 100e-9
 LSB = PERIOD / 128
-START = 3.0e-6
+START = 0.2e-6
 CODE_BITS = 7
 
 
@@ -81,9 +81,11 @@ def periods(columns, start=START):
         row = {"edge": edge, "code": min(sampled[index - 1], 111), "out_edges": len(inside),
                "delay": inside[0] - edge if len(inside) else None}
         if "xchan.x" in columns:
-            window = (time >= edge) & (time <= following)
+            window = (time > edge) & (time < following)
             if np.count_nonzero(window) > 2:
-                row["x_mean"] = np.trapezoid(columns["xchan.x"][window], time[window]) / (following - edge)
+                span = np.concatenate(([edge], time[window], [following]))
+                level = np.interp(span, time, columns["xchan.x"])
+                row["x_mean"] = np.trapezoid(level, span) / (following - edge)
         rows.append(row)
     if not rows:
         raise RecordError(f"no whole clock period after {start * 1e6:.2f} us")
@@ -131,6 +133,18 @@ def reset_memory_lsb(rows):
     return max(abs(np.mean(after[code]) - np.mean(before[code])) / LSB for code in (0, 111))
 
 
+def repeat_spread_lsb(rows):
+    """Widest spread of the delays measured at one code, in LSB."""
+    found = {}
+    for row in rows:
+        if row["delay"] is not None:
+            found.setdefault(row["code"], []).append(row["delay"])
+    repeated = [values for values in found.values() if len(values) > 1]
+    if not repeated:
+        raise RecordError("no code was measured in more than one period")
+    return max(max(values) - min(values) for values in repeated) / LSB
+
+
 def function_figures(rows):
     delays = code_delays(rows)
     require(delays, [0])
@@ -138,7 +152,7 @@ def function_figures(rows):
     for code, delay in delays.items():
         worst = max(worst, abs(delay - delays[0] - code * LSB) / LSB)
     figures = {"worst_error_lsb": worst, "bad_periods": bad_periods(rows), "inl_lsb": inl_lsb(delays),
-               "reset_memory_lsb": reset_memory_lsb(rows)}
+               "reset_memory_lsb": reset_memory_lsb(rows), "repeat_spread_lsb": repeat_spread_lsb(rows)}
     figures.update({f"delay_code{code}_ns": delays[code] * 1e9 for code in sorted(delays)})
     return figures
 
@@ -171,6 +185,75 @@ def code_delay(rows, code):
     delays = code_delays(rows)
     require(delays, [code])
     return delays[code]
+
+
+RAMP_LOW = 0.05
+RAMP_HIGH = 0.25
+PART_NODES = ("xchan.rst_g", "xchan.ramp", "xchan.vth", "xchan.fire")
+
+
+def first_after(times, start, end):
+    inside = times[(times > start) & (times <= end)]
+    if not len(inside):
+        raise RecordError(f"no crossing between {start * 1e9:.2f} and {end * 1e9:.2f} ns")
+    return inside[0]
+
+
+def edge_parts(columns, rows):
+    """Mean parts of the delay over the measured periods: clk to rst_g, the ramp's slope and its start
+    extrapolated to the fall of rst_g, vth at the crossing, the ramp's time to the crossing, crossing to
+    fire, and fire to out."""
+    missing = [node for node in PART_NODES if node not in columns]
+    if missing:
+        raise RecordError(f"the record lacks {', '.join(missing)}")
+    time = columns["time"]
+    half = 0.5 * np.max(columns["clk"])
+    ramp, vth = columns["xchan.ramp"], columns["xchan.vth"]
+    rst_falls = crossings(time, columns["xchan.rst_g"], half, rising=False)
+    fires = crossings(time, columns["xchan.fire"], half)
+    lows = crossings(time, ramp, RAMP_LOW)
+    highs = crossings(time, ramp, RAMP_HIGH)
+    meets = crossings(time, ramp - vth, 0.0)
+    parts = []
+    for row in rows:
+        if row["delay"] is None:
+            continue
+        edge = row["edge"]
+        out = edge + row["delay"]
+        rst = first_after(rst_falls, edge, out)
+        low, high = first_after(lows, rst, out), first_after(highs, rst, out)
+        meet = first_after(meets, rst, out)
+        level = float(np.interp(meet, time, vth))
+        if level < RAMP_HIGH + 0.01:
+            raise RecordError(f"vth {level:.3f} V lies inside the slope window")
+        fire = first_after(fires, meet - 1e-9, out)
+        slope = (RAMP_HIGH - RAMP_LOW) / (high - low)
+        parts.append({"clk_to_rstg": rst - edge, "slope": slope, "start": RAMP_LOW - slope * (low - rst),
+                      "vth": level, "ramp_time": meet - rst, "comp": fire - meet, "fire_to_out": out - fire,
+                      "delay": row["delay"]})
+    if not parts:
+        raise RecordError("no period with an out edge to take apart")
+    return {name: float(np.mean([part[name] for part in parts])) for name in parts[0]}
+
+
+def shift_parts(low, high):
+    """How each part moves the delay from the low run to the high run, in ns; the residual is the
+    ramp's curvature and whatever else the named parts miss."""
+    parts = {
+        "part_clk_to_rstg_ns": high["clk_to_rstg"] - low["clk_to_rstg"],
+        "part_slope_ns": (low["vth"] - low["start"]) * (1 / high["slope"] - 1 / low["slope"]),
+        "part_start_ns": -(high["start"] - low["start"]) / high["slope"],
+        "part_vth_ns": (high["vth"] - low["vth"]) / high["slope"],
+        "part_comp_ns": high["comp"] - low["comp"],
+        "part_fire_to_out_ns": high["fire_to_out"] - low["fire_to_out"],
+    }
+    parts = {name: value * 1e9 for name, value in parts.items()}
+    shift = (high["delay"] - low["delay"]) * 1e9
+    parts["parts_residual_ns"] = abs(shift - sum(parts.values()))
+    parts["slope_change_pct"] = (high["slope"] / low["slope"] - 1) * 100
+    parts["start_low_mv"] = low["start"] * 1e3
+    parts["start_high_mv"] = high["start"] * 1e3
+    return parts
 
 
 def cpu_per_us(log_text, simulated_us):
@@ -227,6 +310,7 @@ SINGLE_RECORD = {
     "gain": lambda rows: {"error_pct": gain_error_pct(code_delays(rows)), "bad_periods": bad_periods(rows)},
     "dnl": dnl_figures,
     "mismatch": lambda rows: {"delay_96_ns": code_delay(rows, 96) * 1e9, "bad_periods": bad_periods(rows)},
+    "power": lambda rows: {"bad_periods": bad_periods(rows)},
 }
 
 
@@ -237,8 +321,8 @@ def figures_for(mode, folder, stop=None, restart=None):
         figures = SINGLE_RECORD[mode](rows)
         figures["settle_error_pct"] = settle_error_pct(rows)
     elif mode in ("drift", "supply"):
-        low_rows = periods(load(folder / "edges_low.txt"))
-        high_rows = periods(load(folder / "edges_high.txt"))
+        low_columns, high_columns = load(folder / "edges_low.txt"), load(folder / "edges_high.txt")
+        low_rows, high_rows = periods(low_columns), periods(high_columns)
         low, high = code_delay(low_rows, 64), code_delay(high_rows, 64)
         settle = max(settle_error_pct(low_rows), settle_error_pct(high_rows))
         if mode == "drift":
@@ -247,6 +331,7 @@ def figures_for(mode, folder, stop=None, restart=None):
         else:
             figures = {"code64_shift_ns": abs(high - low) * 1e9, "delay_low_ns": low * 1e9,
                        "delay_high_ns": high * 1e9}
+            figures.update(shift_parts(edge_parts(low_columns, low_rows), edge_parts(high_columns, high_rows)))
         figures["bad_periods"] = bad_periods(low_rows) + bad_periods(high_rows)
         figures["settle_error_pct"] = settle
     elif mode == "restart":
@@ -260,7 +345,7 @@ def figures_for(mode, folder, stop=None, restart=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["func", "gain", "dnl", "mismatch", "drift", "supply", "restart"])
+    parser.add_argument("mode", choices=[*SINGLE_RECORD, "drift", "supply", "restart"])
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--stop", type=float, help="clock stop time in seconds (restart)")
     parser.add_argument("--restart", type=float, help="clock restart time in seconds (restart)")

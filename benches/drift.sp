@@ -23,7 +23,7 @@ alterparam tnow = -40
 reset
 option temp = -40
 save v(clk) v(out) v(xchan.x) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-tran 0.1n 3.37u 0 1n
+tran 0.1n 0.47u 0 $&max_step
 wrdata edges_low.txt v(clk) v(out) v(xchan.x) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 
 * run hot
@@ -31,7 +31,7 @@ alterparam tnow = 125
 reset
 option temp = 125
 save v(clk) v(out) v(xchan.x) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-tran 0.1n 3.37u 0 1n
+tran 0.1n 0.47u 0 $&max_step
 wrdata edges_high.txt v(clk) v(out) v(xchan.x) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 rusage totaltime
 .endc

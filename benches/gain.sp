@@ -4,21 +4,21 @@ Nepramp channel gain from code 16 to code 96
 .include benches/chan_fixture.spice
 .include build/ic/nepramp_ic.spice
 
-* code 16, then 96 from the edge at 3.25 us
+* code 16, then 96 from the edge at 0.55 us
 vcode0 code0_src 0 0
 vcode1 code1_src 0 0
 vcode2 code2_src 0 0
 vcode3 code3_src 0 0
-vcode4 code4_src 0 pwl(0 {vdd} 3.225u {vdd} 3.2252u 0)
-vcode5 code5_src 0 pwl(0 0 3.225u 0 3.2252u {vdd})
-vcode6 code6_src 0 pwl(0 0 3.225u 0 3.2252u {vdd})
+vcode4 code4_src 0 pwl(0 {vdd} 0.425u {vdd} 0.4252u 0)
+vcode5 code5_src 0 pwl(0 0 0.425u 0 0.4252u {vdd})
+vcode6 code6_src 0 pwl(0 0 0.425u 0 0.4252u {vdd})
 
 .control
 set num_threads=1
 alterparam tnow = $temp
 reset
 save v(clk) v(out) v(xchan.x) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-tran 0.1n 3.77u 0 1n
+tran 0.1n 0.97u 0 $&max_step
 rusage totaltime
 set wr_singlescale
 set wr_vecnames

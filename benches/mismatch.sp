@@ -18,7 +18,7 @@ set num_threads=1
 alterparam tnow = $temp
 reset
 save v(clk) v(out) v(xchan.x) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-tran 0.1n 3.37u 0 1n
+tran 0.1n 0.47u 0 $&max_step
 rusage totaltime
 set wr_singlescale
 set wr_vecnames

@@ -19,16 +19,19 @@ vcode6 code6_src 0 {vdd}
 set num_threads=1
 alterparam tnow = $temp
 reset
-save v(out) i(vsupply) i(vrefsrc)
-tran 0.1n 4.05u 0 1n
+save v(clk) v(out) v(xchan.x) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) i(vsupply) i(vrefsrc)
+tran 0.1n 1.27u 0 $&max_step
 
 * average over ten periods
-meas tran supply_a avg i(vsupply) from=3.05u to=4.05u
-meas tran reference_a avg i(vrefsrc) from=3.05u to=4.05u
+meas tran supply_a avg i(vsupply) from=0.25u to=1.25u
+meas tran reference_a avg i(vrefsrc) from=0.25u to=1.25u
 let vdd_mw = -supply_a * vsupply_level * 1e3
 let vref_mw = -reference_a * vref_level_cs * 1e3
 let total_mw = vdd_mw + vref_mw
 print vdd_mw vref_mw total_mw
 rusage totaltime
+set wr_singlescale
+set wr_vecnames
+wrdata edges.txt v(clk) v(out) v(xchan.x) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 .endc
 .end

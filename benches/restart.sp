@@ -6,6 +6,7 @@ Nepramp channel from zero bias and across a 10 us clock stop
 * every node at zero, supply ramped over 1 us, clock stopped from 12 to 22 us
 .param supply_start=0
 .param supply_ramp=1u
+.param reset_level=0
 .param reset_release=1.2u
 .param clock_stop=12.02u
 .param clock_restart=22.02u
@@ -22,7 +23,7 @@ vcode6 code6_src 0 {vdd}
 .control
 set num_threads=1
 save v(clk) v(out) v(bias_ok) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-tran 0.1n 40u 0 1n uic
+tran 0.1n 40u 0 $&max_step uic
 set wr_singlescale
 set wr_vecnames
 wrdata edges.txt v(clk) v(out) v(bias_ok) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)

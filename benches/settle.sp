@@ -4,49 +4,49 @@ Nepramp current source and ramp, settled at 10 MHz
 .include circuits/nepramp_isrc.spice
 .include circuits/nepramp_ramp.spice
 .include circuits/nepramp_comp.spice
+.include circuits/nepramp_clkgen.spice
 
-.param tclk=100n gap=1.5n edge=200p
-.param reset_width=5n
-.csparam snap = {7u + tclk/2 + gap + 12n}
-.csparam lead = {12n + gap}
+* solver settings of the whole-channel benches
+.option klu trtol=1
+
+.param tclk=100n edge=200p
+.param vref_pin=0.553 vth_pin=0.285
 .csparam half_period = {tclk/2}
+.csparam vhalf = {vdd/2}
+.csparam tclk_cs = {tclk}
 
-* supply, and the reference through 1 kOhm into the threshold string
+* Cr as drawn in the ramp cell
+.param cr = {sw_cap_mim_ca*pow(29.38 + sw_cap_mim_dw*1e6, 2)}
+.csparam cr_cs = {cr}
+
+* supply, and the reference and threshold at the levels that the DAC sets at code 64
+* make_ic solves the DAC's operating point first (benches/dac_load.sp) and gives its levels
+* here, because the DAC's decoders would make this run several times slower.
 vsupply vdd 0 {vdd}
-vrefsrc vref_src 0 0.6
-rref vref_src vref 1k
+vrefsrc vref 0 {vref_pin}
+vthsrc vth_src 0 {vth_pin}
+rth vth_src vth 2k
 
-* non-overlapping phases through 1 kOhm and kit inverters, ph1 high at t = 0
-vph1src ph1_src 0 pulse({vdd} 0 {tclk/2-gap} {edge} {edge} {tclk/2+2*gap-edge} {tclk})
-vph2src ph2_src 0 pulse(0 {vdd} {tclk/2+gap} {edge} {edge} {tclk/2-2*gap-edge} {tclk})
-rph1 ph1_src ph1_in 1k
-rph2 ph2_src ph2_in 1k
-xinv1b ph1_in 0 0 vdd vdd ph1b sky130_fd_sc_hd__inv_2
-xinv1 ph1b 0 0 vdd vdd ph1 sky130_fd_sc_hd__inv_4
-xinv2b ph2_in 0 0 vdd vdd ph2b sky130_fd_sc_hd__inv_2
-xinv2 ph2b 0 0 vdd vdd ph2 sky130_fd_sc_hd__inv_4
+* clock through 1 kOhm, low for the first half period as in the channel
+vclk clk_src 0 pulse(0 {vdd} {tclk/2} {edge} {edge} {tclk/2-edge} {tclk})
+rclk clk_src clk 1k
 
-* ramp released at each clock edge and emptied in the last 5 ns of the period
-vrstsrc rst_src 0 pulse({vdd} 0 0 {edge} {edge} {tclk-reset_width-edge} {tclk})
-rrst rst_src rst_in 1k
-xinvr rst_in 0 0 vdd vdd rst_b sky130_fd_sc_hd__inv_2
-xinvr2 rst_b 0 0 vdd vdd rst_g sky130_fd_sc_hd__inv_4
+* clock generator armed in every period, so the ramp runs as in the channel
+xclkgen vdd 0 clk ph1 ph1b ph2 ph2b vdd 0 fire rst_g run out nepramp_clkgen
+xoutload out 0 0 vdd vdd out_b sky130_fd_sc_hd__inv_4
+cout out 0 20f
+crun run 0 5f
 
 * current source and ramp
 xota vdd 0 x vref vgp vbn nepramp_ota
 xisrc vdd 0 vref x ph1 ph1b ph2 ph2b vgp vgc vbn bias_ok nepramp_isrc
 xramp vdd 0 vgp vgc x ramp rst_g nepramp_ramp
 
-* threshold string as two kit resistors, 113 and 15 units of two 5.73/2 um strips in parallel,
-* which load vref as the string does and hold vth near tap 113
-xrstring_low vth 0 0 sky130_fd_pr__res_high_po w=11.46 l=369.6
-xrstring_high vref vth 0 sky130_fd_pr__res_high_po w=11.46 l=47.9
-
-* comparator on the ramp, with a gate on its output
+* comparator on the ramp
 xcomp vdd 0 ramp vth vgp vgc fire nepramp_comp
-xfireload fire 0 0 vdd vdd fire_b sky130_fd_sc_hd__inv_1
 
 * wire estimates between the blocks, as in the channel
+cwclk clk 0 20f
 cwvgp vgp 0 30f
 cwvgc vgc 0 30f
 cwx x 0 15f
@@ -68,29 +68,34 @@ bavg x 0 i = {gavg}*v(x)*v(avg_on)
 
 .control
 set num_threads=1
-save v(x) v(vgp) v(vgc) v(vbn) v(vref) v(ramp) v(bias_ok) v(xota.o1) v(xota.d2) v(xota.tail) v(xota.n3) v(xota.n4) v(xota.nc) v(xota.ks)
-tran 0.2n 8u 0 1n
+save @m.xramp.xco0.msky130_fd_pr__pfet_01v8[id] @m.xramp.xco1.msky130_fd_pr__pfet_01v8[id]
++ @m.xramp.xco2.msky130_fd_pr__pfet_01v8[id] @m.xramp.xco3.msky130_fd_pr__pfet_01v8[id]
++ v(ph2) v(x) v(vgp) v(vgc) v(vbn) v(vref) v(ramp) v(bias_ok) v(xota.o1) v(xota.d2) v(xota.tail) v(xota.n3) v(xota.n4) v(xota.nc) v(xota.ks)
+tran 0.2n 8u 0 0.5n
 
 * settled loop nodes at the start of a ph2 phase
 * A channel whose clock starts low starts in that state, with ph2 high and the other capacitor
 * empty, so whole-channel runs take these values as their initial conditions. The sharing of
-* charge takes about 10 ns, so x is read 12 ns into the phase and taken back along its slope
-* to the edge of the phase, 1.5 ns before the end of the non-overlap gap.
-meas tran x_snap find v(x) at=snap
+* charge takes about 10 ns, so x is read 12 ns after ph2 rises and taken back along its slope
+* to the falling clock edge, which is the channel's time zero.
+meas tran ph2_rise when v(ph2)=vhalf rise=1 from=7u
+let snap = ph2_rise + 12n
+let lead = snap - 7u
+meas tran x_snap find v(x) at=$&snap
 meas tran x_top max v(x) from=7u to=8u
 meas tran x_bottom min v(x) from=7u to=8u
 let ic_x = x_snap - (x_top - x_bottom)*lead/half_period
 print ic_x
-meas tran ic_vgp find v(vgp) at=snap
-meas tran ic_vgc find v(vgc) at=snap
-meas tran ic_vbn find v(vbn) at=snap
-meas tran ic_o1 find v(xota.o1) at=snap
-meas tran ic_d2 find v(xota.d2) at=snap
-meas tran ic_tail find v(xota.tail) at=snap
-meas tran ic_n3 find v(xota.n3) at=snap
-meas tran ic_n4 find v(xota.n4) at=snap
-meas tran ic_nc find v(xota.nc) at=snap
-meas tran ic_ks find v(xota.ks) at=snap
+meas tran ic_vgp find v(vgp) at=$&snap
+meas tran ic_vgc find v(vgc) at=$&snap
+meas tran ic_vbn find v(vbn) at=$&snap
+meas tran ic_o1 find v(xota.o1) at=$&snap
+meas tran ic_d2 find v(xota.d2) at=$&snap
+meas tran ic_tail find v(xota.tail) at=$&snap
+meas tran ic_n3 find v(xota.n3) at=$&snap
+meas tran ic_n4 find v(xota.n4) at=$&snap
+meas tran ic_nc find v(xota.nc) at=$&snap
+meas tran ic_ks find v(xota.ks) at=$&snap
 
 * settled averages over the last ten periods
 meas tran x_avg avg v(x) from=7u to=8u
@@ -111,10 +116,18 @@ let share_a = (x_top - x_bottom)/x_top
 echo "share_a = $&share_a"
 meas tran vref_inner avg v(vref) from=7u to=8u
 
-* ramp slope over one period against the reference: 1 when Cr is right
-meas tran ramp_a find v(ramp) at=7.02u
-meas tran ramp_b find v(ramp) at=7.08u
-let ramp_period_ratio = (ramp_b - ramp_a)/60n*100n/vref_inner
+* ramp slope against the reference: 1 when Cr is right
+meas tran ramp_low when v(ramp)=0.05 rise=1 from=7u
+meas tran ramp_high when v(ramp)=0.25 rise=1 from=7u
+let ramp_slope = 0.2/(ramp_high - ramp_low)
+let ramp_period_ratio = ramp_slope*tclk_cs/vref_inner
 echo "ramp_period_ratio = $&ramp_period_ratio"
+
+* ramp node's capacitance beyond Cr, from the output cascodes' current over the same window
+let ramp_current = @m.xramp.xco0.msky130_fd_pr__pfet_01v8[id] + @m.xramp.xco1.msky130_fd_pr__pfet_01v8[id]
++ + @m.xramp.xco2.msky130_fd_pr__pfet_01v8[id] + @m.xramp.xco3.msky130_fd_pr__pfet_01v8[id]
+meas tran ramp_current_avg avg ramp_current from=$&ramp_low to=$&ramp_high
+let ramp_extra_ff = (ramp_current_avg/ramp_slope - cr_cs)*1e15
+echo "ramp_extra_ff = $&ramp_extra_ff"
 .endc
 .end

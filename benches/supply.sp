@@ -22,16 +22,16 @@ set wr_vecnames
 alterparam tnow = $temp
 alterparam vdd = 1.62
 reset
-save v(clk) v(out) v(xchan.x) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-tran 0.1n 3.37u 0 1n
-wrdata edges_low.txt v(clk) v(out) v(xchan.x) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
+save v(clk) v(out) v(xchan.x) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(xchan.ramp) v(xchan.vth) v(xchan.rst_g) v(xchan.fire)
+tran 0.1n 0.47u 0 $&max_step
+wrdata edges_low.txt v(clk) v(out) v(xchan.x) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(xchan.ramp) v(xchan.vth) v(xchan.rst_g) v(xchan.fire)
 
 * run at the high supply
 alterparam vdd = 1.98
 reset
-save v(clk) v(out) v(xchan.x) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-tran 0.1n 3.37u 0 1n
-wrdata edges_high.txt v(clk) v(out) v(xchan.x) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
+save v(clk) v(out) v(xchan.x) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(xchan.ramp) v(xchan.vth) v(xchan.rst_g) v(xchan.fire)
+tran 0.1n 0.47u 0 $&max_step
+wrdata edges_high.txt v(clk) v(out) v(xchan.x) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(xchan.ramp) v(xchan.vth) v(xchan.rst_g) v(xchan.fire)
 rusage totaltime
 .endc
 .end

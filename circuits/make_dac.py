@@ -5,39 +5,52 @@ import argparse
 from pathlib import Path
 
 UNITS = 128
-LEVELS = 7
+BITS = 7
 PEDESTAL = 2
 TOP_TAP = 113
 
-# unit resistor, res_high_po at a width from the kit's fixed set
-RES_W = 5.73
-RES_L = 2.0
-RES_PARALLEL = 2
+# code n sits at row n >> 3 and column n & 7, and codes 112 to 127 share row 14
+COLUMN_BITS = 3
+COLUMNS = 1 << COLUMN_BITS
+ROWS = 15
 
-# switch widths by level, sel0 (leaves) to sel6 (root)
+# unit resistor, res_high_po at a width from the kit's fixed set
+RES_W = 2.85
+RES_L = 0.5
+RES_PARALLEL = 3
+
+# switches
 SWITCH_L = 0.15
-SWITCH_W = [1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0]
+LEAF_W = 1.5
+COLUMN_W = 6.0
 DIFF_EXT = 0.29
+
+# decoders
+ROW_CELL = "sky130_fd_sc_hd__nor4_2"
+TOP_ROW_CELL = "sky130_fd_sc_hd__nor3_2"
+COLUMN_CELL = "sky130_fd_sc_hd__nor3_2"
 
 # wire estimates
 WIRE_VTH = 30e-15
 WIRE_VREF = 20e-15
-WIRE_PER_TAP = 0.3e-15
+WIRE_BUS_PER_ROW = 1.5e-15
+WIRE_ROW = 4e-15
+WIRE_COLUMN = 2e-15
 
-# Every tree node hangs on some tap through on switches, so the tree's
-# capacitance loads the string. The string is kept near 12 kOhm because its
-# RC with that load sets the settling tail after a code step.
+# The selected row's eight buses dump their charge on the string at every
+# step, and the string's own RC sets the tail of a down step. Short units keep
+# that RC low, and the string current stays under 75 uA at ff_cold.
 REASONS = {
-    "string": "two in parallel a unit, 93 Ohm at tt, 12 kOhm string and 47 uA"
-              " from the vref pin, schematic",
-    0: "one on every tap, kept small to keep the string load low;"
-       " vth_v 0.73 at L 0.15, tt table",
-    1: "Ron 0.56 kOhm near vss, tt schematic; vth_v 0.73 at L 0.15, tt table",
-    2: "Ron 0.42 kOhm near vss, tt schematic; vth_v 0.73 at L 0.15, tt table",
-    3: "Ron 0.28 kOhm near vss, tt schematic; carries the vth load",
-    4: "Ron 0.21 kOhm near vss, tt schematic; carries the vth load",
-    5: "Ron 0.14 kOhm near vss, tt schematic; carries the vth load",
-    6: "root, Ron 0.10 kOhm near vss and 0.19 kOhm at 0.53 V, tt schematic",
+    "string": "three in parallel a unit, 67 Ohm at tt, 8.5 kOhm string,"
+              " 63 uA at tt and 72 uA at ff_cold from the vref pin (op runs)",
+    "leaf": "Ron 0.93 kOhm at tap 2 at ss_hot (op run at W 1, scaled),"
+            " and W 2 gave 3.42 ns against 3.38 ns (dac bench down step, ss_hot)",
+    "column": "Ron 0.23 kOhm at tap 2 at ss_hot (op run at W 1, scaled),"
+              " and W 8 gave 3.52 ns (dac bench down step, ss_hot)",
+    "decoder": "nor gates rise slowly and fall quickly, so a row or column"
+               " turns off before the next one turns on",
+    "row": "nor4_2 rather than nor4_4, 3.66 ns against 3.38 ns (dac bench down step,"
+           " ss_hot), because the 224 transistors saved weigh on every channel run",
 }
 
 
@@ -57,16 +70,19 @@ def tap(index):
     return f"t{index}"
 
 
-def node(level, index):
-    if level == LEVELS:
-        return "vth"
-    return f"n{level}_{index}"
+def literal(bit, value):
+    """Select line that is high when the bit differs from value."""
+    return f"selb{bit}" if value else f"sel{bit}"
 
 
-def netlist(res_w, res_l, widths, parallel=RES_PARALLEL):
-    ports = ["vref", "vss"]
-    ports += [f"sel{bit}" for bit in range(LEVELS)]
-    ports += [f"selb{bit}" for bit in range(LEVELS)]
+def gate(name, cell, inputs, output):
+    return f"{name} {' '.join(inputs)} vss vss vdd vdd {output} {cell}"
+
+
+def netlist(res_w, res_l, parallel, leaf_w, column_w):
+    ports = ["vdd", "vss", "vref"]
+    ports += [f"sel{bit}" for bit in range(BITS)]
+    ports += [f"selb{bit}" for bit in range(BITS)]
     ports.append("vth")
     lines = [
         "* Nepramp threshold DAC",
@@ -79,33 +95,46 @@ def netlist(res_w, res_l, widths, parallel=RES_PARALLEL):
     ]
     for unit in range(UNITS):
         for part in range(parallel):
-            name = f"xr{unit}" if parallel == 1 else f"xr{unit}_{part}"
-            lines.append(f"{name} {tap(unit)} {tap(unit + 1)} vss "
+            lines.append(f"xr{unit}_{part} {tap(unit)} {tap(unit + 1)} vss "
                          f"sky130_fd_pr__res_high_po w={res_w:g} l={res_l:g}")
 
-    lines += ["", "* tap tree, code n on tap n+2, codes 112 to 127 on tap 113"]
-    for level in range(LEVELS):
-        width = widths[level]
-        ratio = width / SWITCH_L
-        lines.append("")
-        lines.append(f"* level {level}, W/L {ratio:.1f}: {REASONS[level]}")
-        for index in range(UNITS >> level):
-            if level == 0:
-                source = tap(min(index + PEDESTAL, TOP_TAP))
-            else:
-                source = node(level, index)
-            gate = f"sel{level}" if index & 1 else f"selb{level}"
-            lines.append(mos(f"xm{level}_{index}", node(level + 1, index >> 1),
-                             gate, source, width))
+    lines += ["", f"* row decoder: {REASONS['decoder']}", f"* {REASONS['row']}"]
+    for row in range(ROWS - 1):
+        inputs = [literal(bit, (row >> (bit - COLUMN_BITS)) & 1)
+                  for bit in range(COLUMN_BITS, BITS)]
+        lines.append(gate(f"xrow{row}", ROW_CELL, inputs, f"row{row}"))
+    inputs = [literal(bit, 1) for bit in range(COLUMN_BITS + 1, BITS)]
+    lines.append(gate(f"xrow{ROWS - 1}", TOP_ROW_CELL, inputs, f"row{ROWS - 1}"))
+
+    lines += ["", "* column decoder"]
+    for column in range(COLUMNS):
+        inputs = [literal(bit, (column >> bit) & 1) for bit in range(COLUMN_BITS)]
+        lines.append(gate(f"xcolumn{column}", COLUMN_CELL, inputs, f"column{column}"))
+
+    lines += ["", "* leaf switches, code n on tap n+2, codes 112 to 127 on tap 113",
+              f"* W/L {leaf_w / SWITCH_L:.1f}: {REASONS['leaf']}"]
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            code = row * COLUMNS + column
+            source = tap(min(code + PEDESTAL, TOP_TAP))
+            lines.append(mos(f"xml{row}_{column}", f"bus{column}", f"row{row}",
+                             source, leaf_w))
+
+    lines += ["", f"* column switches, W/L {column_w / SWITCH_L:.1f}: {REASONS['column']}"]
+    for column in range(COLUMNS):
+        lines.append(mos(f"xmc{column}", "vth", f"column{column}", f"bus{column}", column_w))
 
     lines += ["", "* wire estimates"]
     lines.append(f"cwvth vth vss {WIRE_VTH:g} $ wire estimate, route to the comparator")
     lines.append(f"cwvref vref vss {WIRE_VREF:g} $ wire estimate, string top")
-    for level in range(2, LEVELS):
-        span = 1 << level
-        for index in range(UNITS >> level):
-            lines.append(f"cwn{level}_{index} {node(level, index)} vss "
-                         f"{span * WIRE_PER_TAP:g} $ wire estimate, spans {span} taps")
+    for column in range(COLUMNS):
+        lines.append(f"cwbus{column} bus{column} vss {ROWS * WIRE_BUS_PER_ROW:g}"
+                     f" $ wire estimate, column bus across {ROWS} rows")
+    for row in range(ROWS):
+        lines.append(f"cwrow{row} row{row} vss {WIRE_ROW:g} $ wire estimate, row select")
+    for column in range(COLUMNS):
+        lines.append(f"cwcolumn{column} column{column} vss {WIRE_COLUMN:g}"
+                     f" $ wire estimate, column select")
 
     lines += ["", ".ends nepramp_dac", ""]
     return "\n".join(lines)
@@ -117,13 +146,10 @@ def main():
     parser.add_argument("--res-w", type=float, default=RES_W)
     parser.add_argument("--res-l", type=float, default=RES_L)
     parser.add_argument("--parallel", type=int, default=RES_PARALLEL)
-    parser.add_argument("--widths", default=",".join(f"{w:g}" for w in SWITCH_W),
-                        help="switch widths in um, sel0 first")
+    parser.add_argument("--leaf-w", type=float, default=LEAF_W)
+    parser.add_argument("--column-w", type=float, default=COLUMN_W)
     args = parser.parse_args()
-    widths = [float(value) for value in args.widths.split(",")]
-    if len(widths) != LEVELS:
-        raise SystemExit(f"need {LEVELS} widths, got {len(widths)}")
-    text = netlist(args.res_w, args.res_l, widths, args.parallel)
+    text = netlist(args.res_w, args.res_l, args.parallel, args.leaf_w, args.column_w)
     Path(args.out).write_text(text)
     print(f"wrote {args.out}")
 

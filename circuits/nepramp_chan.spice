@@ -8,7 +8,7 @@ xisrc vdd vss vref x ph1 ph1b ph2 ph2b vgp vgc vbn bias_ok nepramp_isrc
 xramp vdd vss vgp vgc x ramp rst_g nepramp_ramp
 
 * threshold and comparator
-xdac vref vss sel0 sel1 sel2 sel3 sel4 sel5 sel6 selb0 selb1 selb2 selb3 selb4 selb5 selb6 vth nepramp_dac
+xdac vdd vss vref sel0 sel1 sel2 sel3 sel4 sel5 sel6 selb0 selb1 selb2 selb3 selb4 selb5 selb6 vth nepramp_dac
 xcomp vdd vss ramp vth vgp vgc fire nepramp_comp
 
 * edge paths and control

@@ -3,16 +3,19 @@
 .subckt nepramp_isrc vdd vss vref x ph1 ph1b ph2 ph2b vgp vgc vbn bias_ok
 
 * put each capacitor on x in its own phase and empty it in the other
-xs1x x ph1 c1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ Ron near 1 kOhm, settles Csc in a few ns of the 48 ns phase, vth_v 0.73 at L 0.15, tt table
-xs1e c1 ph2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ as xs1x
-xs2x x ph2 c2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ as xs1x
-xs2e c2 ph1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ as xs1x
+* x rises at about 1.8 mV/ns while a capacitor sits on it, so c1 trails x by Csc*dx/dt*Ron when it
+* leaves. With W = 1 um that lag fell with supply and raised the loop current 0.8% (tt) to 1.5%
+* (ss_cold) from 1.62 to 1.98 V.
+xs1x x ph1 c1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ Ron sets how far c1 lags the rising x at the end of the phase; W 5 balances that lag against xs1e's channel charge, loop current within 0.11% from 1.62 to 1.98 V (settle probe, tt ss_cold ff_hot)
+xs1e c1 ph2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ empties Csc in a few ns, small for little channel charge, vth_v 0.73 at L 0.15, tt table
+xs2x x ph2 c2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ as xs1x
+xs2e c2 ph1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ as xs1e
 xcsc1 c1 vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5 $ 0.924 pF, I = 12.05 uA at tt with vref 0.6 V (settle bench)
 xcsc2 c2 vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5 $ matched to xcsc1
 
 * take back the x switches' channel charge with half-size dummies
-xd1 x ph1b x vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ half of xs1x, takes back its channel charge
-xd2 x ph2b x vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ half of xs2x
+xd1 x ph1b x vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1 $ half of xs1x, takes back its channel charge
+xd2 x ph2b x vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1 $ half of xs2x
 
 * hold x and decouple vref
 xcf x vss sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4 $ 4.49 pF, a = 0.14, node-x pole 2.3 times the crossover or more (loop bench, every corner)

@@ -31,8 +31,11 @@ xcr ramp vss sky130_fd_pr__cap_mim_m3_1 w=29.38 l=29.38
 * empty the ramp
 xrst ramp rst_g vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 nf=1 $ Ron*Cr 0.23 ns at ss_hot, off leak 0.011% of I at ff_hot (isrc_reset bench)
 
-* wire estimates
-cwnr nr vss 10f
-cwno no vss 10f
+* take back the reset switch's charge
+* Its channel charge and gate feedthrough grow with vdd and set where the ramp starts. A half-size
+* dummy on the ramp, driven by the complement of rst_g, returns both in proportion to vdd.
+xrstd ramp rst_gb ramp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ half of xrst
+xrstn rst_gb rst_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ drives the dummy's 10 fF within tens of ps
+xrstp rst_gb rst_g vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ twice the NMOS for a balanced edge
 
 .ends nepramp_ramp

@@ -1,83 +1,55 @@
 Design notes
 ============
 
-These notes keep each design failure met while building the channel, with its cause and its fix, and the cost of simulating the channel. Every figure here comes from a schematic simulation unless it says otherwise, and names the bench and corner that made it. No layout has been drawn yet, so no figure comes from an extracted layout.
+These notes keep each design failure met while building the channel, with its cause and its fix, and the cost of simulating the channel. Every figure here comes from a schematic simulation unless it says otherwise, and names the bench and corner that made it. The ramp cell is drawn (layout/nepramp_ramp.tcl); figures that come from its extracted netlist say so.
+
+Solver settings
+---------------
+
+The whole channel holds about 1,800 MOS devices: the control logic's 57 kit cells account for 905 of them and the DAC's decoders for about 560. Each accepted time point costs device evaluation rather than matrix work, so KLU is used and device bypass is kept off.
+
+A latch of the clock generator can jump to its other state inside one large accepted step while none of its inputs has moved, and ngspice accepts the point. With a 1 ns maximum step at the default trtol this lost output edges (see below). The settings were therefore chosen by ``make convergence``, which runs func at tt and ff_cold with each candidate and with a reference at a finer step, and compares the delay of every period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (func, schematic)
+     - Maximum step, options
+     - Worst period against the reference, tt
+     - ff_cold
+     - Wall time tt, ff_cold (s, eight runs sharing the machine)
+   * - First study, 4.27 us from reset, reference 0.0625 ns
+     - 0.25 ns
+     - 0.107 LSB
+     - 0.138 LSB
+     - 880, 1111
+   * - 
+     - 0.5 ns, trtol = 1
+     - 0.020 LSB
+     - 0.044 LSB
+     - 1001, 1139
+   * - 
+     - 0.0625 ns (reference)
+     - 0
+     - 0
+     - 3217, 3234
+CONVERGENCE_SECOND
+
+No setting lost an edge in these runs. The whole-channel benches and the settle bench use KLU, a 0.5 ns maximum step and trtol = 1 (benches/chan_fixture.spice).
+
+Starting state
+--------------
+
+The simulator's operating point of the channel is the loop's zero-current state, so every whole-channel run starts from initial conditions. ``make ic`` (sizing/make_ic.py) settles the current source for 8 us at every process, supply and temperature that a bench visits (the five corners, and each process at the other supply and temperature ends, 13 rows), picks the row by the process, vdd and temperature, and writes the loop's nodes into build/ic/nepramp_ic.spice. The settle bench runs the channel's own clock generator, comparator, ramp and current source, with the reference and the threshold at the levels that the DAC sets at code 64, which a short operating-point run of the DAC (benches/dac_load.sp) finds first at the same corner. The DAC itself is left out of the settle run, because its decoders made that run take over 10 minutes. The process is read from the kit's oxide-thickness parameter, which differs between ff, tt and ss.
+
+The same file sets the control logic's flip-flops to the state that they reach once reset has been released and bias_ok has been qualified for 16 periods (arm high, code registers at 0), through the storage nodes of the kit's flip-flops. rst_n then stays high, and a run needs no reset and no 16 qualifying periods, which had cost 1.9 us of every run. The first two periods are not measured, because the first ramp after a long idle fired 0.1 ns later than the next one (func, tt). Reset, bias_ok and the qualification are covered by the startup bench and ``make restart``.
+
+Each whole-channel bench prints its settling error (the change of x's mean between the first and the last measured period) and counts its periods without exactly one output edge, and both are project rows.
 
 Simulation cost
 ---------------
 
-The whole channel holds about 1,390 MOS devices, and the control logic's 57 kit cells account for 905 of them. The first whole-channel run (func at tt, default solver options, 1 ns maximum step) took 640 CPU seconds for 4.27 us, about 150 s for each simulated microsecond, against the 40 s that the architecture's budget assumed. Each accepted time point costs about 90 ms, which is device evaluation and not step count.
-
-Solver settings were measured on the same 0.4 us run of the channel from zero bias at tt, three runs sharing the machine:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Setting
-     - CPU time for 0.4 us
-   * - default sparse solver, 1 ns step
-     - 67 s (clock generator still empty)
-   * - KLU, 1 ns step
-     - 32 s (clock generator still empty), 70 s with every block
-   * - KLU and device bypass
-     - 60 s
-   * - KLU, bypass and a 3 ns step
-     - 51 s
-
-The whole-channel benches use KLU with a 1 ns maximum step and no device bypass. A 2 ns step with bypass lost output edges (see below), so the faster settings are not used.
-
-The CI run of ``make ci`` on a clean clone took 51 minutes on 8 cores, 46 of them in the sign-off run, against an aim of 30. Each bench's wall time there, with eight runs sharing the machine, was:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Runs
-     - Total s
-     - Longest s
-     - Simulated us a run
-   * - func
-     - 5
-     - 2151
-     - 544
-     - 4.27
-   * - gain
-     - 5
-     - 1796
-     - 432
-     - 3.77
-   * - dnl
-     - 1
-     - 1373
-     - 1373
-     - 14.27
-   * - mismatch
-     - 30
-     - 8724
-     - 324
-     - 3.37
-   * - drift
-     - 3
-     - 1893
-     - 696
-     - 2 x 3.37
-   * - supply
-     - 5
-     - 3029
-     - 740
-     - 2 x 3.37
-   * - power
-     - 1
-     - 391
-     - 391
-     - 4.05
-   * - clkgen, dac, comp, loop, startup
-     - 25
-     - 2203
-     - 212
-     - block benches
-
-Under that load the channel ran at 86 to 127 CPU seconds a simulated microsecond (mismatch and func at tt), and at about 150 alone on a busy machine in the first run. The mismatch bench is the largest share (30 runs) and dnl the longest single run. The logic's transistor count is the main cost, so CI will not reach 30 minutes without a lighter logic netlist or fewer lead-in microseconds.
+BENCH_TIMES
 
 Design failures
 ---------------
@@ -101,16 +73,16 @@ Comparator bias copy of another mirror unit
    The comparator was sized for one mirror unit of W = 6 um, L = 4 um, while the ramp's mirror uses units of W = 10 um, L = 10 um. The copy would have carried about 1.5 times its design current. The comparator's bias copy now uses the ramp's unit and its cascode.
 
 DAC settling
-   Every node of the tap tree hangs on some tap through switches that are on, so 0.6 to 0.8 pF of tree capacitance loads the string, and the string's own RC sets the slow tail after a code step. Wider switches made it slower. The string was lowered from 33 kOhm to 12 kOhm (47 uA from the vref pin), which brought the down step from 8.8 to 5.7 ns and the up step from 22.9 to 16.3 ns at tt (dac bench). The 4 ns budget is missed. Only a large down step to a low code is time-critical in the channel, because an up step has a whole period to settle. func's reset_memory_lsb measures what remains in the channel.
+   The seven-level NMOS tree hung 0.6 to 0.8 pF of tree capacitance on the string in every code, so after the step from code 111 to code 0 vth took 4.05 ns (ff_cold) to 8.7 ns (ss_hot) to come within 0.05 LSB, and code 0 right after code 111 moved 4.3 LSB at ss_hot. Widening the switches made it slower. The tree was replaced by a row and column select (code n at row n >> 3, column n & 7, codes 112 to 127 on tap 113) with only two switches in series, decoded by kit NOR gates, so only the selected row's eight buses hang on the string. The remaining tail is the string's own RC after those buses dump their charge into the low taps, so the units were shortened to three 2.85 um by 0.5 um strips in parallel (8.5 kOhm at tt, 55 to 72 uA from the vref pin). The down step now settles in 1.74 ns (ff_cold) to 3.39 ns (ss_hot) and the up step in 13 to 18 ns (dac bench). Wider switches than the chosen W = 1.5 um leaves and 6 um columns put more bus charge on the string and settled slower (3.42 and 3.52 ns at ss_hot, plain runs).
 
 Clock generator phase gap moved with supply
-   A kit inverter receiving the gap's RC switches at a level set by its PMOS threshold, so the gap was 4.7 ns at 1.62 V and 2.3 ns at 1.98 V (clkgen bench, ss_cold). A custom inverter that switches near 0.4 of vdd at every corner replaced it. The gap still spans 0.94 ns (ff_cold, plain ngspice run) to 1.96 ns (ss_cold), so ff_cold misses the 1.0 ns lower bound.
+   A kit inverter receiving the gap's RC switches at a level set by its PMOS threshold, so the gap was 4.7 ns at 1.62 V and 2.3 ns at 1.98 V (clkgen bench, ss_cold). A custom receiver that switches near 0.4 of vdd replaced it, but with a MIM capacitor the gap still spanned 0.94 ns (ff_cold) to 1.96 ns (ss_cold), because R and C alone move 1.78 to 1 between ss and ff and the gate delays move with supply on top. The capacitor is now an NMOS gate (W = 4 um, L = 4 um, about 130 fF), which charges sooner where Vt is low (ff, hot, high vdd), the receivers are 4/0.5, and the RC starts from the phase drivers themselves. The gap now spans 1.08 to 1.81 ns over the corners and both supply ends (clkgen bench).
 
 Clock generator edge pulse too short
    A kit delay cell gave a pulse of 0.12 ns, so an out latch that powered up set was never cleared. The pulse is now timed by an RC and the custom receiver.
 
 Clock generator edge-path supply shift
-   clk to rst_g moved 0.150 ns from 1.62 to 1.98 V at ss_cold because the set gate was a nor3 with three series PMOS. The set term moved into an a21oi_4, giving 0.114 ns. fire to out moved 0.148 ns through a nand3, and a nand2 gives 0.120 ns.
+   clk to rst_g moved 0.150 ns from 1.62 to 1.98 V at ss_cold because the set gate was a nor3 with three series PMOS. The set term moved into an a21oi_4, giving 0.114 ns, and a clkinv_4 in place of the clkinv_2 that drives it gives 0.085 ns. fire to out moved 0.148 ns through a nand3; a nand2 gave 0.120 ns, and a nand2_8 out driver gives 0.108 ns (clkgen bench, ss_cold).
 
 Start-up path placement
    A start-up that pulled vgp alone left the OTA, whose tail is a copy of the loop current, slewing for 30 us or more. The start-up now lifts the OTA's first-stage output while the vref side of the pair is starved, so it sits in the OTA.
@@ -121,8 +93,8 @@ bias_ok without a reference
 bias_ok rose before the current had settled
    bias_ok rose at 1.15 us while the current reached 1% of its final value only at 7.6 us (startup bench, tt), so the logic's 16-period qualification would have armed the channel about 5 us early. A timer now sits behind the detector: a copy of about a hundredth of the loop current (two W = 1 um, L = 15 um devices in series) charges a 1.8 pF MIM capacitor, and the detector empties it at once while the current is absent. bias_ok now rises at 8.1 us against a settling time of 7.6 us at tt, 13.9 us against 10.7 us at ss_cold and 6.2 us against 7.7 us at ff_cold (startup bench), where the 16 qualified periods still put arm at about 8 us. The settled-state table starts the timer expired, at vdd, because a settled run of 8 us ends before the timer does at cold corners.
 
-Output edges lost in a 2 ns step
-   With a 2 ns maximum step and device bypass, func at tt and gain at ss_hot lost one output edge in a few periods. The saved waveforms showed the ramp latch's q falling in a straight line between two accepted points 2 ns apart while fire, held and out never moved: the latches had resolved inside one step. A 1 ns step without bypass lost no edge in the same bench (func at tt, schematic), and the benches keep those settings.
+Output edges lost to the simulator step
+   With a 2 ns maximum step and device bypass, and later with a 1 ns step without bypass, whole-channel runs lost output edges now and then, most at ff_cold (4 of 12 periods of func there in CI), and the delay of one code varied by up to 0.9 ns from one period to the next. The saved waveforms of a lost period showed the ramp latch's q node jumping to its other state inside one accepted step of 0.4 to 0.9 ns as the comparator switched, while held, force and w stayed low and fire had not risen, so the ramp was emptied and out never rose. This was the simulation's fault, not the circuit's: the same period at a 0.25 ns step lost no edge, and repeated codes at a 0.1 ns step agreed within 0.04 ns. The benches now use the settings that the convergence study chose (see Solver settings). The q node was slow as well (a nor3_1 driving the run RC, about 15 ns), and it now drives only gates, with the run RC behind an inverted copy, so it switches within 0.81 ns at every corner (clkgen bench).
 
 Out latch and ramp latch race
    The ramp latch was reset from out itself through a nor3, whose threshold sits below that of the out latch's feedback nand2. A slow fire (the first period after a large upward code step at ss_hot) could half-raise out, empty the ramp and withdraw the set term before the out latch had closed. The ramp latch is now reset from the latched state (oqn, inverted), so the ramp runs until out holds.
@@ -139,11 +111,14 @@ bias_ok detector blind at -40 C inside the channel
 Gain error centred between corners
    With Cr sized at tt by the settle bench, the whole channel's gain error was -1.4 to -1.7% at tt (func bench, between codes 16, 80 and 111) and +1.7% at ss_hot (gain bench), so function_tt read 1.88 LSB against its 2 LSB limit. Cr was raised by 0.9% (29.38 um square) to put the two corners either side of zero. The spread itself comes mostly from the comparator's ramp-side input capacitance, which is still open.
 
-Output edges still lost
-   With the 1 ns step, CI's sign-off run still lost output edges: one period in gain at tt, one in func at ff_hot, four in func at ff_cold, several in dnl at tt and in three mismatch samples, and every code-64 or code-96 edge at ff_cold in drift, supply and gain. The delay of one code also varies by up to 0.9 ns from one period to the next. The saved waveforms of a lost period (func at tt, 2 ns step) show the ramp latch's q node rising over about 15 ns, because a nor3_1 with three series PMOS drives the run RC (25 kOhm and 75 fF) and the a21oi_4 input, and then collapsing inside one accepted step just as the comparator starts to switch, with no fire, held or force edge recorded. Two attempts are recorded so far: resetting the ramp latch from the held out latch (no lost edge in func at tt with a 1 ns step, but the CI losses above remain), and the 1 ns step without bypass (fewer losses, not none). Still open. The next steps are to buffer q ahead of the run RC so that it switches in a gate delay, and to compare a tighter truncation tolerance (trtol) on the same period.
-
 Settled-state table misses process at the other supply
-   The supply bench moves vdd inside its deck, and the settled-state table picks its row by supply and temperature only. At ss_hot, for example, the 1.98 V run starts from the ff_hot row, so the loop starts 0.6 to 1.7% off and the ss and ff supply figures (2.2 to 16 ns) are not valid, as their printed settling errors show. The table needs rows for each process at the other supply. The tt figure, 1.06 ns against 0.5 ns, starts settled (0.087%) and is a true miss, from the comparator and the edge paths being slower at 1.62 V.
+   The supply bench moves vdd inside its deck, and the settled-state table picked its row by supply and temperature only. At ss_hot, for example, the 1.98 V run started from the ff_hot row, so the loop started 0.6 to 1.7% off and the ss and ff supply figures (2.2 to 16 ns) were not valid. The table also came from a settle run with ideal phases (a 3 ns gap against the channel's 1.1 to 1.8 ns) and a 1 ns step, and channel runs at a finer step started 0.12 to 0.23% off (func, tt and ff_cold, 0.25 ns step). The table now has a row for each process at each supply and temperature end that a bench visits, made with the channel's clock generator and solver settings (see Starting state).
+
+Loop current moved with supply
+   The supply shift at code 64 (0.93 ns at tt from 1.62 to 1.98 V, 0.25 ns step) was taken apart by the supply bench's parts: the ramp's slope rose 1.75% (-0.91 ns), its start moved -1.4 mV (+0.25 ns), and the comparator (-0.16 ns), clk to rst_g (-0.08 ns) and vth (-0.03 ns) made the rest. A settle run with current probes in the ramp cell split the slope's change into the loop current (+0.83%), the mirror's output against its reference in the slope window (+0.09%) and the ramp node's capacitance with the comparator on it (-0.60%, none without it). The loop current moved because each Csc trails x by Csc*dx/dt*Ron when it leaves x, and Ron of the W = 1 um x-side switch falls with supply (1 to 3 kOhm). The x-side switches are now W = 5 um, which balances the remaining lag against the emptying switch's channel charge: the loop current moves -0.06% (tt), +0.06% (ss_cold) and -0.11% (ff_hot) from 1.62 to 1.98 V, against +0.83%, +1.51% and about +0.8% with W = 1 um (settle runs with probes; W = 3, 4 and 6 um gave +0.13, +0.02 and -0.12% at tt).
+
+Ramp start moved with supply
+   The reset switch's channel charge and gate feedthrough into the ramp grow with vdd, so the ramp's start, extrapolated to the fall of rst_g, moved from -1.85 to -3.35 mV from 1.62 to 1.98 V (supply bench, tt, earlier comparator and DAC), worth +0.27 ns. A half-size dummy on the ramp driven by the complement of rst_g now holds the start at +2.74 and +2.64 mV, worth +0.02 ns (same bench). This part had been hiding the others, which all shorten the delay at high supply.
 
 Zero bias and a stopped clock
 -----------------------------

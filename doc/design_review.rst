@@ -128,3 +128,53 @@ Second review
      - Serious
      - B is clocked by the fall of (clk OR run), so it loads in every period where the ramp does not run, reset included
      - Not yet: the logic bench case. The channel benches start after 16 qualified periods.
+
+Third review
+------------
+
+The third reading took the first cut's corner runs case by case. Each case below is a fault that those runs showed, with the row or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 8 24 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Output edges lost to the simulator step
+     - With a 1 ns maximum step a latch of the clock generator resolved inside one accepted step and the period lost its output edge (func at ff_cold, 4 of 12 periods)
+     - Serious
+     - Solver settings chosen by a convergence study against a finer step, and the ramp latch's q node buffered so that it switches in a gate delay
+     - ``make convergence`` (design notes, solver settings), and an edge-count row in every whole-channel bench (function_edges, gain_edges, dnl_edges, mismatch_edges, drift_edges, supply_edges, power_edges)
+   * - Periods of one code disagree
+     - The delay of one code moved by up to 0.9 ns from one period to the next
+     - Serious
+     - The same solver settings; the first armed period is not measured
+     - repeat_spread, the widest spread of the delays of one code in func, at most 0.1 LSB
+   * - Supply shift
+     - The delay at code 64 moved 0.93 ns from 1.62 to 1.98 V at tt
+     - Serious
+     - The x-side switches of the current source widened so that the loop current no longer follows the switch resistance, a dummy on the ramp's reset switch, and the comparator's input capacitance and output stage reworked
+     - supply prints each part of the shift (edge paths, slope, ramp start, threshold, comparator) and supply_parts_residual holds their sum to the shift
+   * - Settled state
+     - The settled-state table had no row for the ss and ff processes at the other supply, and was made with another step and ideal phases, so runs started up to 1.7% off
+     - Serious
+     - A row for each process at each supply and temperature that the benches visit, picked by the process, made with the channel's own clock generator, DAC and solver settings
+     - A settle_error row in every whole-channel bench, 0.05% at most
+   * - Threshold settling
+     - vth took up to 8.7 ns after the step from code 111 to code 0, so code 0 after code 111 moved 4.3 LSB at ss_hot
+     - Serious
+     - A decoded two-level select on a lower-resistance string
+     - vth_settle_down and reset_memory
+   * - Comparator topology and its benches
+     - The comparator had a fourth, actively loaded stage, and its benches biased it at about two thirds of the channel's current
+     - Serious
+     - Three resistively loaded stages and an inverter, and benches biased by the channel's mirror units at the loop current
+     - comp bench (comp_at_rest), comp_supply
+   * - The ramp node and the bow
+     - The comparator's ramp-side input added about 0.2 pF to the ramp node and moved with temperature, process and supply
+     - Serious
+     - The comparator's first pair reworked against the offset budget
+     - settle prints ramp_extra_ff, the ramp node's capacitance beyond Cr, and dnl prints INL over all 112 codes

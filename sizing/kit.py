@@ -104,9 +104,13 @@ def run(deck_text, folder, name="run"):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or "fatal" in log.lower():
+    with open(folder / f"{name}.log", "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    with open(folder / f"{name}.log", "a") as handle:
+        handle.write(f"\ncpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}\n")
+    log = (folder / f"{name}.log").read_text()
+    if process.returncode != 0 or "fatal" in log.lower():
         raise RuntimeError(f"ngspice failed in {folder}/{name}.sp, see {name}.log")
     return log

@@ -17,10 +17,10 @@ FUNC_SEQUENCE = [0, 16, 48, 80, 111, 0]
 
 
 def func_codes(count):
-    """Pin codes at each edge: the channel's func sequence, two periods each from edge 30."""
+    """Pin codes at each edge: the channel's func sequence, two periods each from edge 2."""
     codes = [0] * count
     for index in range(count):
-        step = index - 29
+        step = index - 1
         if step >= 0:
             codes[index] = FUNC_SEQUENCE[min(step // 2, len(FUNC_SEQUENCE) - 1)]
     return codes
@@ -37,7 +37,7 @@ def linear(offset, gain=1.0, bow=None):
 
 def test_function_error_of_a_gain_slip(tmp_path):
     print("func: 1% slow ramp gives 1.11 LSB at code 111")
-    records.write(tmp_path / "edges.txt", 4.27e-6, linear(3e-9, 1.01), func_codes(45))
+    records.write(tmp_path / "edges.txt", 1.47e-6, linear(3e-9, 1.01), func_codes(16))
     figures = delays.figures_for("func", tmp_path)
     assert figures["worst_error_lsb"] == pytest.approx(1.11, abs=0.01)
     assert figures["bad_periods"] == 0
@@ -47,19 +47,19 @@ def test_function_error_of_a_gain_slip(tmp_path):
 def test_function_error_sign_and_order(tmp_path):
     print("func: the worst error is picked whatever its sign")
     for gain, expected in ((0.98, 2.22), (1.02, 2.22)):
-        records.write(tmp_path / "edges.txt", 4.27e-6, linear(3e-9, gain), func_codes(45))
+        records.write(tmp_path / "edges.txt", 1.47e-6, linear(3e-9, gain), func_codes(16))
         assert delays.figures_for("func", tmp_path)["worst_error_lsb"] == pytest.approx(expected, abs=0.01)
 
 
 def test_missing_and_double_out_edges_are_bad_periods(tmp_path):
     print("func: a missing edge and a double edge are two bad periods")
-    records.write(tmp_path / "edges.txt", 4.27e-6, linear(3e-9), func_codes(45), extra_out={33}, drop_out={36})
+    records.write(tmp_path / "edges.txt", 1.47e-6, linear(3e-9), func_codes(16), extra_out={5}, drop_out={8})
     assert delays.figures_for("func", tmp_path)["bad_periods"] == 2
 
 
 def test_falling_edges_are_not_delays(tmp_path):
     print("func: only rising out edges count")
-    records.write(tmp_path / "edges.txt", 4.27e-6, linear(3e-9), func_codes(45))
+    records.write(tmp_path / "edges.txt", 1.47e-6, linear(3e-9), func_codes(16))
     rows = delays.periods(delays.load(tmp_path / "edges.txt"))
     # out falls 0.5 ns after each edge; a falling-edge measure would give 0.5 ns
     assert all(row["delay"] > 2.5e-9 for row in rows)
@@ -67,20 +67,20 @@ def test_falling_edges_are_not_delays(tmp_path):
 
 def test_gain_error_both_signs(tmp_path):
     print("gain: +2% and -3% slopes")
-    codes = [16] * 32 + [96] * 10
+    codes = [16] * 4 + [96] * 10
     for gain, expected in ((1.02, 2.0), (0.97, -3.0)):
-        records.write(tmp_path / "edges.txt", 3.77e-6, linear(3e-9, gain), codes)
+        records.write(tmp_path / "edges.txt", 0.97e-6, linear(3e-9, gain), codes)
         assert delays.figures_for("gain", tmp_path)["error_pct"] == pytest.approx(expected, abs=0.02)
 
 
 def dnl_codes(count):
-    return [max(0, min(index - 29, 127)) for index in range(count)]
+    return [max(0, min(index - 1, 127)) for index in range(count)]
 
 
 def test_dnl_picks_the_worst_step_in_either_order(tmp_path):
     print("dnl: steps of +0.3 and -0.2 LSB, then swapped")
     for bow, expected in (({10: 0.3, 50: -0.2}, 0.3), ({10: -0.2, 50: 0.3}, 0.3)):
-        records.write(tmp_path / "edges.txt", 14.27e-6, linear(3e-9, 1.0, bow), dnl_codes(143))
+        records.write(tmp_path / "edges.txt", 11.47e-6, linear(3e-9, 1.0, bow), dnl_codes(116))
         figures = delays.figures_for("dnl", tmp_path)
         # a lone code moved by b gives steps of +b and -b around it
         assert figures["max_dnl_lsb"] == pytest.approx(expected, abs=0.01)
@@ -91,17 +91,20 @@ def test_drift_and_supply_in_both_orders(tmp_path):
     print("drift and supply: 165 ps apart, either end slower")
     codes = [64] * 40
     for low, high in ((10e-9, 10.165e-9), (10.165e-9, 10e-9)):
-        records.write(tmp_path / "edges_low.txt", 3.37e-6, linear(low - 64 * LSB), codes)
-        records.write(tmp_path / "edges_high.txt", 3.37e-6, linear(high - 64 * LSB), codes)
+        records.write(tmp_path / "edges_low.txt", 0.47e-6, linear(low - 64 * LSB), codes)
+        records.write(tmp_path / "edges_high.txt", 0.47e-6, linear(high - 64 * LSB), codes)
         assert delays.figures_for("drift", tmp_path)["code64_ps_per_c"] == pytest.approx(1.0, abs=0.01)
+    for low, high in ((2.5e-9, 2.665e-9), (2.665e-9, 2.5e-9)):
+        records.write_timed(tmp_path / "edges_low.txt", 0.47e-6, **dict(LOW, comp=low))
+        records.write_timed(tmp_path / "edges_high.txt", 0.47e-6, **dict(LOW, comp=high))
         assert delays.figures_for("supply", tmp_path)["code64_shift_ns"] == pytest.approx(0.165, abs=0.001)
 
 
 def test_settling_error_from_x(tmp_path):
     print("settle: x mean 0.3% off at the first measured period")
     codes = [96] * 40
-    records.write(tmp_path / "edges.txt", 3.37e-6, linear(3e-9), codes,
-                  x_means=lambda index: 0.6 * (1.003 if index < 31 else 1.0))
+    records.write(tmp_path / "edges.txt", 0.47e-6, linear(3e-9), codes,
+                  x_means=lambda index: 0.6 * (1.003 if index < 3 else 1.0))
     figures = delays.figures_for("mismatch", tmp_path)
     assert figures["settle_error_pct"] == pytest.approx(0.3, abs=0.02)
     assert figures["delay_96_ns"] == pytest.approx(3 + 96 * LSB * 1e9, abs=0.005)
@@ -114,7 +117,7 @@ def test_missing_record_fails(tmp_path):
 
 def test_garbled_record_fails(tmp_path):
     print("a garbled record fails")
-    records.write(tmp_path / "edges.txt", 3.37e-6, linear(3e-9), [96] * 40)
+    records.write(tmp_path / "edges.txt", 0.47e-6, linear(3e-9), [96] * 40)
     text = (tmp_path / "edges.txt").read_text().splitlines()
     text[20] = text[20].replace("e", "x", 1)
     (tmp_path / "edges.txt").write_text("\n".join(text) + "\n")
@@ -123,13 +126,13 @@ def test_garbled_record_fails(tmp_path):
 
 def test_record_without_code_pins_fails(tmp_path):
     print("a record without the code pins fails")
-    records.write(tmp_path / "edges.txt", 3.37e-6, linear(3e-9), [96] * 40, names=["clk", "out"])
+    records.write(tmp_path / "edges.txt", 0.47e-6, linear(3e-9), [96] * 40, names=["clk", "out"])
     assert delays.main(["mismatch", str(tmp_path)]) == 1
 
 
 def test_missing_code_fails(tmp_path):
     print("gain without code 96 fails")
-    records.write(tmp_path / "edges.txt", 3.77e-6, linear(3e-9), [16] * 40)
+    records.write(tmp_path / "edges.txt", 0.97e-6, linear(3e-9), [16] * 40)
     assert delays.main(["gain", str(tmp_path)]) == 1
 
 
@@ -153,7 +156,7 @@ def test_restart_counts_false_and_runt_edges(tmp_path):
 
 def test_restart_needs_its_times(tmp_path):
     print("restart without stop and restart times fails")
-    records.write(tmp_path / "edges.txt", 3.37e-6, linear(3e-9), [64] * 40)
+    records.write(tmp_path / "edges.txt", 0.47e-6, linear(3e-9), [64] * 40)
     assert delays.main(["restart", str(tmp_path)]) == 1
 
 
@@ -162,10 +165,49 @@ def test_reset_memory_after_code_111(tmp_path):
 
     def delay(index, code):
         value = 3e-9 + code * LSB
-        # periods 38 and 39 run code 111, so period 40 is the first code 0 after it
-        if index == 40:
+        # periods 10 and 11 run code 111, so period 12 is the first code 0 after it
+        if index == 12:
             value -= 0.3 * LSB
         return value
 
-    records.write(tmp_path / "edges.txt", 4.27e-6, delay, func_codes(45))
+    records.write(tmp_path / "edges.txt", 1.47e-6, delay, func_codes(16))
     assert delays.figures_for("func", tmp_path)["reset_memory_lsb"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_repeat_spread_of_one_code(tmp_path):
+    print("func: one period of code 80 late by 0.3 LSB gives a spread of 0.3 LSB")
+
+    def delay(index, code):
+        return linear(3e-9)(index, code) + (0.3 * LSB if index == 8 else 0.0)
+
+    records.write(tmp_path / "edges.txt", 1.47e-6, delay, func_codes(16))
+    assert delays.figures_for("func", tmp_path)["repeat_spread_lsb"] == pytest.approx(0.3, abs=0.01)
+
+
+LOW = dict(clk_to_rstg=0.60e-9, slope=5.40e6, start=-1.9e-3, vth=0.2851, comp=2.50e-9, fire_to_out=0.40e-9)
+HIGH = dict(clk_to_rstg=0.52e-9, slope=5.49e6, start=-3.3e-3, vth=0.2855, comp=2.34e-9, fire_to_out=0.35e-9)
+
+
+def test_supply_shift_taken_apart(tmp_path):
+    print("supply: known parts of the shift are found with their signs, in both orders")
+    for first, second in ((LOW, HIGH), (HIGH, LOW)):
+        low_delay = records.write_timed(tmp_path / "edges_low.txt", 0.47e-6, **first)
+        high_delay = records.write_timed(tmp_path / "edges_high.txt", 0.47e-6, **second)
+        figures = delays.figures_for("supply", tmp_path)
+        assert figures["code64_shift_ns"] == pytest.approx(abs(high_delay - low_delay) * 1e9, abs=0.002)
+        assert figures["part_clk_to_rstg_ns"] == pytest.approx((second["clk_to_rstg"] - first["clk_to_rstg"]) * 1e9, abs=0.002)
+        slope_part = (first["vth"] - first["start"]) * (1 / second["slope"] - 1 / first["slope"]) * 1e9
+        assert figures["part_slope_ns"] == pytest.approx(slope_part, abs=0.002)
+        assert figures["part_start_ns"] == pytest.approx(-(second["start"] - first["start"]) / second["slope"] * 1e9, abs=0.002)
+        assert figures["part_comp_ns"] == pytest.approx((second["comp"] - first["comp"]) * 1e9, abs=0.002)
+        assert figures["part_fire_to_out_ns"] == pytest.approx((second["fire_to_out"] - first["fire_to_out"]) * 1e9, abs=0.002)
+        assert figures["start_low_mv"] == pytest.approx(first["start"] * 1e3, abs=0.01)
+        assert figures["parts_residual_ns"] < 0.002
+
+
+def test_supply_parts_need_the_inner_nodes(tmp_path):
+    print("supply: a record without the ramp and threshold nodes fails")
+    records.write(tmp_path / "edges_low.txt", 0.47e-6, linear(3e-9), [64] * 34)
+    records.write(tmp_path / "edges_high.txt", 0.47e-6, linear(3e-9), [64] * 34)
+    with pytest.raises(delays.RecordError):
+        delays.figures_for("supply", tmp_path)

@@ -75,3 +75,38 @@ def write(path, until, delays, codes, x_means=None, extra_out=None, drop_out=Non
         for row in range(len(grid)):
             handle.write(" ".join(f"{value:.12e}" for value in [grid[row]] + [columns[name][row] for name in order]) + "\n")
     return edges
+
+
+def write_timed(path, until, clk_to_rstg, slope, start, vth, comp, fire_to_out, code=64):
+    """Write a record whose delay is made of known parts: clk to the fall of rst_g, a straight ramp from
+    start at that slope up to vth, the comparator's delay to fire, and fire to out."""
+    edges = [PERIOD / 2 + index * PERIOD for index in range(int(until / PERIOD) + 1)]
+    edges = [edge for edge in edges if edge < until]
+    clk, rst_g, fire, out, ramp = [], [(0.0, VDD)], [], [], [(0.0, 0.0)]
+    for edge in edges:
+        clk += [(edge - EDGE / 2, VDD), (edge + PERIOD / 2 - EDGE / 2, 0.0)]
+        rst = edge + clk_to_rstg
+        meet = rst + (vth - start) / slope
+        fired = meet + comp
+        empty = fired + 1e-9
+        rst_g += [(rst - EDGE / 2, VDD), (rst + EDGE / 2, 0.0), (empty, 0.0), (empty + EDGE, VDD)]
+        ramp += [(rst - 1e-12, 0.0), (rst, start), (empty, start + slope * (empty - rst)), (empty + EDGE, 0.0)]
+        fire += [(fired - EDGE / 2, VDD), (empty + 2e-9, 0.0)]
+        out += [(fired + fire_to_out - EDGE / 2, VDD), (edge + PERIOD + 0.5e-9, 0.0)]
+    signals = {"clk": ramp_points(clk), "out": ramp_points(out), "xchan.fire": ramp_points(fire)}
+    signals["xchan.rst_g"] = rst_g
+    signals["xchan.ramp"] = ramp
+    grid = np.array(sorted({time for points in signals.values() for time, _ in points if time <= until} | {until}))
+    grid = grid[np.concatenate(([True], np.diff(grid) > 1e-15))]
+    columns = {name: np.interp(grid, [p[0] for p in points], [p[1] for p in points])
+               for name, points in signals.items()}
+    columns["xchan.vth"] = np.full(len(grid), vth)
+    columns["xchan.x"] = np.full(len(grid), 0.6)
+    for bit in range(7):
+        columns[f"code{bit}"] = np.full(len(grid), VDD * (code >> bit & 1))
+    order = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(["time"] + [f"v({name})" for name in order]) + "\n")
+        for row in range(len(grid)):
+            handle.write(" ".join(f"{value:.12e}" for value in [grid[row]] + [columns[name][row] for name in order]) + "\n")
+    return clk_to_rstg + (vth - start) / slope + comp + fire_to_out
