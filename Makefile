@@ -5,7 +5,7 @@ BUILD := build
 LIB_TT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIG := signoff/nepramp.toml
 
-.PHONY: all setup tables ctrl ic test signoff demo clean ci restart convergence crossed sigma-split
+.PHONY: all setup tables ctrl ic test signoff demo clean ci restart convergence crossed sigma-split pictures mismatch-long
 
 all: tables ctrl ic layout
 
@@ -97,3 +97,11 @@ crossed: setup
 # delay sigma at code 96 split into its block parts, 30 seeds at tt
 sigma-split: setup
 	$(PYTHON) flow/sigma_split.py
+
+# picture of the drawn ramp cell for the docs (committed)
+pictures: layout
+	$(PYTHON_EXE) layout/picture.py $(BUILD)/layout/nepramp_ramp.gds doc/nepramp_ramp_layout.png
+
+# one mismatch sample at code 96 for 3.5 us: how far the delay moves after the third period as the loop settles
+mismatch-long: setup ctrl ic
+	$(PYTHON) flow/longrun.py benches/mismatch_long.sp --corner tt --seed 7 --post $(PYTHON) benches/delays.py long

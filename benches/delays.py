@@ -145,6 +145,16 @@ def repeat_spread_lsb(rows):
     return max(max(values) - min(values) for values in repeated) / LSB
 
 
+def late_change(rows, count=2):
+    """Delay of the first and the last periods of a long run at one code, and how far it moved."""
+    found = [row["delay"] for row in rows if row["delay"] is not None]
+    if len(found) < 2 * count:
+        raise RecordError(f"a long run needs at least {2 * count} periods with an out edge")
+    first, last = np.mean(found[:count]), np.mean(found[-count:])
+    return {"first_ns": first * 1e9, "last_ns": last * 1e9, "change_ns": (last - first) * 1e9,
+            "bad_periods": bad_periods(rows)}
+
+
 def function_figures(rows):
     delays = code_delays(rows)
     require(delays, [0])
@@ -311,6 +321,7 @@ SINGLE_RECORD = {
     "dnl": dnl_figures,
     "mismatch": lambda rows: {"delay_96_ns": code_delay(rows, 96) * 1e9, "bad_periods": bad_periods(rows)},
     "power": lambda rows: {"bad_periods": bad_periods(rows)},
+    "long": lambda rows: late_change(rows),
 }
 
 

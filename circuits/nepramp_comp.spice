@@ -38,15 +38,16 @@ xcna vth d1a sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ about 25 fF, 0.40 LSB of b
 xcnb d1b vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ matches the load of xcna on d1a
 
 * stage 2
-* The stage 2 and 3 tails have no cascode. With one, the stage 3 tail lost its headroom at
-* 1.62 V and ss_cold, and the stage levels followed vdd.
-xmt2 s2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 nf=1 $ 24 uA at 0.5 uA/um, 0.2 V left at ss_cold and 1.62 V (op runs)
+xmt2 s2c vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 nf=1 $ 24 uA at 0.5 uA/um
+xmt2c s2 vbpc s2c vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 nf=1 $ tail cascode, offset sigma 1.47 mV with it and 1.83 mV without (comp_offset, tt)
 xm2a d2a d1a s2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ WL 16, offset over the stage 1 gain
 xm2b d2b d1b s2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ matched to xm2a
 xr2a d2a vss vss sky130_fd_pr__res_high_po w=0.35 l=39 $ 37.5 kOhm, 0.45 V at balance
 xr2b d2b vss vss sky130_fd_pr__res_high_po w=0.35 l=39 $ matched to xr2a
 
 * stage 3
+* The stage 3 tail has no cascode. With one it lost its headroom at 1.62 V and ss_cold,
+* and the stage 3 levels followed vdd.
 xmt3 s3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 nf=1 $ 24 uA at 0.5 uA/um, saturated at ss_cold and 1.62 V (op runs)
 xm3a d3a d2a s3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ small for speed
 xm3b d3b d2b s3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ matched to xm3a

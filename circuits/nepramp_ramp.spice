@@ -33,8 +33,8 @@ xrst ramp rst_g vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.
 
 * take back the reset switch's charge
 * Its channel charge and gate feedthrough grow with vdd and set where the ramp starts. A half-size
-* dummy on the ramp, driven by the complement of rst_g, returns both in proportion to vdd.
-xrstd ramp rst_gb ramp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ half of xrst
+* dummy on the ramp, driven by the complement of rst_g, returns most of both in proportion to vdd.
+xrstd ramp rst_gb ramp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ 5 um (half of xrst) started the ramp at +2.7 mV, close to tap 2 less the offset; 4 um gives about +1.6 mV (supply bench, tt)
 xrstn rst_gb rst_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ drives the dummy's 10 fF within tens of ps
 xrstp rst_gb rst_g vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ twice the NMOS for a balanced edge
 

@@ -17,25 +17,39 @@ A latch of the clock generator can jump to its other state inside one large acce
      - Maximum step, options
      - Worst period against the reference, tt
      - ff_cold
-     - Wall time tt, ff_cold (s, eight runs sharing the machine)
+     - Seconds at tt, ff_cold (the machine shared with other runs)
    * - First study, 4.27 us from reset, reference 0.0625 ns
      - 0.25 ns
      - 0.107 LSB
      - 0.138 LSB
-     - 880, 1111
+     - 880, 1111 wall
    * - 
      - 0.5 ns, trtol = 1
      - 0.020 LSB
      - 0.044 LSB
-     - 1001, 1139
+     - 1001, 1139 wall
    * - 
      - 0.0625 ns (reference)
      - 0
      - 0
-     - 3217, 3234
-CONVERGENCE_SECOND
+     - 3217, 3234 wall
+   * - Second study, func from its armed start (1.47 us), trtol = 1 in every run, reference 0.125 ns
+     - 0.5 ns (chosen)
+     - 0.008 LSB
+     - 0.017 LSB
+     - 491, 537 CPU
+   * - 
+     - 1 ns
+     - 0.007 LSB
+     - 0.052 LSB
+     - 446, 490 CPU
+   * - 
+     - 0.125 ns (reference)
+     - 0
+     - 0
+     - 791, 836 CPU
 
-No setting lost an edge in these runs. The whole-channel benches and the settle bench use KLU, a 0.5 ns maximum step and trtol = 1 (benches/chan_fixture.spice).
+No setting lost an edge in these runs, and the second study used the circuit with the reworked clock generator and the earlier comparator. The whole-channel benches and the settle bench use KLU, a 0.5 ns maximum step and trtol = 1 (benches/chan_fixture.spice), which is within 0.02 LSB of the reference at both corners. The 1 ns step also stays within 0.1 LSB, but saves only 9% of the time for three times the error at ff_cold.
 
 Starting state
 --------------
@@ -54,23 +68,20 @@ BENCH_TIMES
 Design failures
 ---------------
 
-Comparator too slow
-   The first cut took 4.1 ns from the crossing to fire (comp bench, tt). The 1.5 mV offset target forces a first pair of about 130 um\ :sup:`2`, whose drain capacitance and the second stage's input make the first stage slowest. Current was moved into the first stage and the later stages were shrunk, which gave 3.1 to 3.2 ns at tt. The 2 ns budget is still missed. It shortens the code-111 window but is common to every code, so it moves d(0) and not the gain.
+Comparator topology
+   The first cut added a fourth, actively loaded stage after the three resistively loaded ones, to turn their small swing into a logic level. The comparator is now three resistively loaded lvt-PMOS stages and an inverting output. The first stage (56 uA, pair W = 100 um, L = 1.2 um for offset) and the second keep cascoded tails; the third stage's tail lost its cascode, because with it the tail had no headroom at 1.62 V and ss_cold and the stage's levels followed vdd. The output is an NMOS common-source inverter whose pull-up is a copy of the bias current, so its trip point is an NMOS Vgs rather than a share of vdd, followed by a low-threshold inverter and a driver, because the copied pull-up alone rose too slowly through the next gate's vdd/2 (delay shift +425 ps at ff_hot in the first rework). With no bias a leak holds fire low; it is switched off by a copy of the bias current, because an always-on leak held fire at 0.7 to 1.3 V once biased. The comp benches now bias the comparator through four of the ramp's 10/10 mirror units and cascodes at the loop current, as the channel does; they had used a 6/4 unit at about two thirds of that current.
 
-Comparator offset coefficient
-   The kit's mismatch coefficient of about 10.9 mV um is per device, so a pair's difference is about 15.4 mV um. The stages were resized for that, and the offset sigma is 1.33 mV over 30 samples (comp_offset bench, tt).
+Comparator speed and offset
+   The offset sigma is 1.47 mV over 30 seeds at tt (comp_offset). The delay from the crossing to fire at tap 66 is 2.73 ns at tt, 4.47 ns at ss_hot, 2.58 ns at ss_cold, 2.42 ns at ff_hot and 1.31 ns at ff_cold, and spreads 0.2 to 0.38 ns over taps 2, 66 and 113 (comp bench). The 2 ns budget is missed at all but ff_cold. The delay is common to every code, so it moves d(0) and not the gain.
+
+Comparator input loads the ramp
+   The ramp-side input adds 174 to 225 fF to the ramp node over the corners, and falls by 12 to 17 fF from 1.62 to 1.98 V (comp_supply), because the first pair runs in weak inversion with its wells on vdd, where its input capacitance is mostly gate to well and shrinks as the body bias grows. That change raises the ramp's slope by about 0.65%, about -0.34 ns of the channel's supply shift at code 64, and it is the largest part left. Two wells held at a level that follows vth kept the change within 5 fF except at ss_hot (+11 fF), but raised the capacitance to 226 to 326 fF and the bow to 0.88 LSB at ff_hot; the ramp-side well on the tail gave 101 fF at tt but 219 to 292 fF and up to +16 fF at the hot corners (plain runs of comp_supply). The wells stay on vdd. Open.
 
 Comparator input current bows the threshold
-   The vth-side input looked like 50 fF (0.49 LSB of bow at mid-scale), from the vth device's Cgd multiplied by the first stage's gain and its Cgs as the tail follows the ramp. The pair's wells were moved to vdd, and two small MIM capacitors from each input to the opposite first-stage output neutralise most of the rest, leaving 3.7 fF at tt. Because the cancelled term follows the first stage's gain, the residue is -32 fF at ss_cold and +37 fF at ff_hot (comp bench). This is still open at the corners.
-
-Comparator input loads the ramp differently with temperature
-   The comparator's ramp-side input adds about 0.22 pF to the 1.71 pF ramp capacitor at tt, and that capacitance changes with temperature and process. With the comparator in place, the ramp slope against its settled value was 0.999 at tt, 0.90 at 125 C, 0.858 at ss_hot and 0.963 at ff_hot (settle bench). Without the comparator the current source and ramp hold within 0.4% from -40 to 125 C. This is open, and it is the largest threat to gain_error and temp_drift at the corners.
+   The vth-side input draws C*dV/dt through the string's Thevenin resistance near the crossing. A 25 fF MIM capacitor from vth to the first stage's ramp-side output returns part of it, leaving 0.06 to 0.65 LSB of bow at mid-scale behind 7.5 kOhm (comp bench, vth_bow_lsb), against a target of 0.2 LSB. The new string's Thevenin resistance at code 64 is 2.6 to 4.2 kOhm (dac bench), so the bow in the channel is about half of that. Open.
 
 Comparator supply shift
-   The comparator's delay moves by -129 ps from 1.62 to 1.98 V at tt (comp_supply bench), against a budget of 50 ps. Tying the later stages' wells to their sources reversed the sign (+77 ps) and cost 0.4 ns of delay, so the wells stay on vdd. Open.
-
-Comparator bias copy of another mirror unit
-   The comparator was sized for one mirror unit of W = 6 um, L = 4 um, while the ramp's mirror uses units of W = 10 um, L = 10 um. The copy would have carried about 1.5 times its design current. The comparator's bias copy now uses the ramp's unit and its cascode.
+   The comparator's delay moves -11 ps (tt), -141 ps (ss_hot), +47 ps (ss_cold), +145 ps (ff_hot) and +170 ps (ff_cold) from 1.62 to 1.98 V (comp_supply), against a budget of 50 ps. The output trip sits 0.2 to 0.3 V off the third stage's balance, where that stage's output moves only about 0.05 V/ns at the hot corners. A trip placed at the balance by a common-mode sense was correct at tt but slower (4.1 to 4.7 ns) and shifted -0.59 to +2.6 ns over the corners. Open.
 
 DAC settling
    The seven-level NMOS tree hung 0.6 to 0.8 pF of tree capacitance on the string in every code, so after the step from code 111 to code 0 vth took 4.05 ns (ff_cold) to 8.7 ns (ss_hot) to come within 0.05 LSB, and code 0 right after code 111 moved 4.3 LSB at ss_hot. Widening the switches made it slower. The tree was replaced by a row and column select (code n at row n >> 3, column n & 7, codes 112 to 127 on tap 113) with only two switches in series, decoded by kit NOR gates, so only the selected row's eight buses hang on the string. The remaining tail is the string's own RC after those buses dump their charge into the low taps, so the units were shortened to three 2.85 um by 0.5 um strips in parallel (8.5 kOhm at tt, 55 to 72 uA from the vref pin). The down step now settles in 1.74 ns (ff_cold) to 3.39 ns (ss_hot) and the up step in 13 to 18 ns (dac bench). Wider switches than the chosen W = 1.5 um leaves and 6 um columns put more bus charge on the string and settled slower (3.42 and 3.52 ns at ss_hot, plain runs).
@@ -119,6 +130,45 @@ Loop current moved with supply
 
 Ramp start moved with supply
    The reset switch's channel charge and gate feedthrough into the ramp grow with vdd, so the ramp's start, extrapolated to the fall of rst_g, moved from -1.85 to -3.35 mV from 1.62 to 1.98 V (supply bench, tt, earlier comparator and DAC), worth +0.27 ns. A half-size dummy on the ramp driven by the complement of rst_g now holds the start at +2.74 and +2.64 mV, worth +0.02 ns (same bench). This part had been hiding the others, which all shorten the delay at high supply.
+
+Mismatch
+--------
+
+``make sigma-split`` (flow/sigma_split.py) runs one short block deck per part for 30 seeds at tt, with the kit's mismatch on, and turns each part's sigma into delay sigma at code 96 (a ramp time of 76.6 ns to tap 98 and a slope of 5.53 mV/ns). The comparator's part comes from comp_offset at tap 66. The run took 761 CPU seconds (schematic, with the first comparator rework for the comparator's part).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Block figure, sigma
+     - Delay sigma at code 96
+     - Budget
+   * - Mirror, output against reference current
+     - 0.296%
+     - 0.227 ns
+     - 0.23 ns
+   * - OTA input offset
+     - 0.81 mV
+     - 0.112 ns
+     - 0.15 ns
+   * - Comparator input offset
+     - 1.52 mV
+     - 0.276 ns
+     - 0.25 ns
+   * - String, tap 98
+     - 0.199 mV
+     - 0.036 ns
+     - 0.05 ns with the capacitors
+   * - 2 Csc against Cr
+     - 0.023%
+     - 0.018 ns
+     -
+   * - Root sum of squares
+     -
+     - 0.376 ns
+     - 0.4 ns
+
+The OTA's offset and Csc's mismatch reach the ramp only through the loop, which settles in about 1 us, while the whole-channel mismatch bench starts every sample from the nominal settled loop and measures its third and fourth periods. LONG_SAMPLE
 
 Zero bias and a stopped clock
 -----------------------------

@@ -178,3 +178,45 @@ The third reading took the first cut's corner runs case by case. Each case below
      - Serious
      - The comparator's first pair reworked against the offset budget
      - settle prints ramp_extra_ff, the ramp node's capacitance beyond Cr, and dnl prints INL over all 112 codes
+
+Review of the changed plan
+--------------------------
+
+The changes above (wider current-source switches, the reset switch's dummy, the row and column DAC, the comparator's output stage and the way whole-channel runs start) were read by one reviewer who got only the specification and a note of the changed plan, and who worked by hand calculation, the kit's Liberty tables and single-device operating points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 8 24 20
+
+   * - Change
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - Comparator's first pair with its wells on vdd
+     - In weak inversion the pair's input capacitance is mostly gate to well and falls about 7% from 1.62 to 1.98 V, about 14 fF of a 2 pF ramp node, or 0.36 ns at code 64
+     - Serious
+     - Not fixed: well biases that do not follow vdd raised the capacitance and the bow (design notes, comparator input loads the ramp)
+     - comp_supply prints ramp_cin_shift_ff, and supply prints the slope part of the shift
+   * - Comparator output pulled up by a copy of the bias
+     - A 10 uA pull-up charging 20 fF through a trip that moves 0.17 V with supply shifts the delay by 0.34 ns
+     - Serious
+     - The copied pull-up now drives a low-threshold inverter and a driver, so fire rises in gate delays
+     - comp_supply delay shift at every corner, and the supply bench's comparator part
+   * - Register B's load time against the DAC's settling
+     - If B loaded at a clock edge, the step from code 111 to code 0 would land after tap 2 is crossed
+     - Serious, unless B loads at the ramp's end
+     - B already loads on the fall of (clk OR run), after the ramp ends; the window is then 9 to 10 ns against 4 ns
+     - reset_memory (code 0 right after code 111) in func at every corner
+   * - Ramp start with the dummy
+     - A 5 um dummy started the ramp at +2.7 mV, leaving 5.5 mV (3.7 sigma of the comparator's offset) below tap 2 at the lowest vref
+     - Minor
+     - The dummy is now 4 um, about +1.6 mV
+     - supply prints the start at both supply ends at every corner
+   * - Mismatch samples start from the nominal settled loop
+     - The loop's response to the OTA's offset and to Csc's mismatch settles with the loop's time constant of about 1 us, so a sample measured at its third period shows only part of it and delay sigma reads low
+     - Serious
+     - Recorded as a limit of the mismatch bench; the block split gives the OTA's and the capacitors' parts (0.11 and 0.02 ns) from settled block runs
+     - ``make sigma-split``, and one long sample compared at its third and a late period (design notes, mismatch)
+
+The reviewer found nothing in the wider x-side switches (lag at most 1.1 mV, and the remaining supply term inside 0.2%) or in the DAC apart from B's timing (string, unit mismatch, off-switch leakage at ff_hot and decoder glitches, which come only while the ramp is reset).

@@ -21,6 +21,7 @@ def main():
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default="build/long")
+    parser.add_argument("--seed", type=int, help="draw this mismatch sample")
     parser.add_argument("--post", nargs=argparse.REMAINDER, default=[],
                         help="command run in the project's root after the deck, with the run folder appended")
     args = parser.parse_args()
@@ -28,7 +29,7 @@ def main():
     folder = ROOT / args.out / Path(args.deck).stem / args.corner
     print(f"longrun: {args.deck} at {args.corner} in {folder}", flush=True)
     started = time.time()
-    log = kit.run(kit.compose(ROOT / args.deck, entry, LEAVES), folder)
+    log = kit.run(kit.compose(ROOT / args.deck, entry, LEAVES, args.seed), folder)
     if re.search(r"^\s*error", log, flags=re.M | re.I):
         print(f"longrun: ngspice reported an error, see {folder}/run.log")
         return 1

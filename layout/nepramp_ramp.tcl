@@ -7,7 +7,7 @@ set cascode_w 20.0
 set cascode_l 0.5
 set cr_side 29.38
 set reset_w 10.0
-set reset_dummy_w 5.0
+set reset_dummy_w 4.0
 set inverter_n_w 1.0
 set inverter_p_w 2.0
 set short_l 0.15
@@ -271,10 +271,11 @@ rect poly 116.3 [expr {$y_dummy + $row}] 121.9 [expr {$y_dummy + $row + $short_l
 gate_contact 121.75 [expr {$y_dummy + $row}]
 rect m1 121.7 7.75 122.5 8.45
 rect m2c 121.8 7.85 122.4 8.35
-contact_row ndc 116.5 121.5 $y_dummy
-contact_row ndc 116.5 121.5 [expr {$y_dummy + $row + $short_l}]
-mcon_row 116.8 121.2 $y_dummy
-mcon_row 116.8 121.2 [expr {$y_dummy + $row + $short_l}]
+set dummy_end [expr {116.5 + $reset_dummy_w}]
+contact_row ndc 116.5 $dummy_end $y_dummy
+contact_row ndc 116.5 $dummy_end [expr {$y_dummy + $row + $short_l}]
+mcon_row 116.8 [expr {$dummy_end - 0.3}] $y_dummy
+mcon_row 116.8 [expr {$dummy_end - 0.3}] [expr {$y_dummy + $row + $short_l}]
 
 # ramp from the switch and dummy up to the bus
 rect m1 118.75 [expr {$y_reset + $row + $short_l}] 119.25 [expr {$bus(ramp) + $bus_w + 0.1}]

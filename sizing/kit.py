@@ -76,12 +76,14 @@ def header(entry, mismatch=False):
     return "\n".join(lines) + "\n"
 
 
-def compose(deck_path, entry, leaves=()):
+def compose(deck_path, entry, leaves=(), seed=None):
     """A bench deck for plain ngspice: corner models, kit cells and leaf cells ahead of its body,
-    every relative include made absolute."""
+    every relative include made absolute; a seed turns the kit's mismatch on and draws that sample."""
     lines = Path(deck_path).read_text().split("\n")
     cells = pdk_root().parent.parent / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    head = [lines[0], header(entry), f".include {cells}"]
+    head = [lines[0], header(entry, mismatch=seed is not None), f".include {cells}"]
+    if seed is not None:
+        head.append(f".option seed={seed}")
     for leaf in leaves:
         if not (ROOT / leaf).is_file():
             raise SystemExit(f"{leaf} is missing")

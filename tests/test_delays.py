@@ -211,3 +211,21 @@ def test_supply_parts_need_the_inner_nodes(tmp_path):
     records.write(tmp_path / "edges_high.txt", 0.47e-6, linear(3e-9), [64] * 34)
     with pytest.raises(delays.RecordError):
         delays.figures_for("supply", tmp_path)
+
+
+def test_long_run_change_in_both_directions(tmp_path):
+    print("long: the delay moving 0.2 ns later or earlier over the run is found with its sign")
+    for late in (0.2e-9, -0.2e-9):
+        def delay(index, code):
+            return 3e-9 + 96 * LSB + late * min(index, 30) / 30
+
+        records.write(tmp_path / "edges.txt", 3.47e-6, delay, [96] * 40)
+        figures = delays.figures_for("long", tmp_path)
+        assert figures["change_ns"] == pytest.approx(late * 1e9 * (30 - 2.5) / 30, abs=0.002)
+        assert figures["bad_periods"] == 0
+
+
+def test_long_run_needs_periods(tmp_path):
+    print("long: a record with too few measured periods fails")
+    records.write(tmp_path / "edges.txt", 0.47e-6, linear(3e-9), [96] * 10)
+    assert delays.main(["long", str(tmp_path)]) == 1
