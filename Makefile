@@ -72,7 +72,7 @@ clean:
 # everything that CI runs
 ci: setup
 	$(MAKE) clean
-	$(MAKE) all
+	$(MAKE) -j4 all
 	$(MAKE) test
 	status=0; \
 	for config in signoff/*.toml; do \

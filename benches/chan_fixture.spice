@@ -1,11 +1,11 @@
 * Channel fixture
 
 * KLU halves the whole channel's run time.
-* Keep device bypass off, the maximum step at 0.5 ns and trtol at 1. With bypass, or a 1 ns step at the
+* Keep device bypass off, the maximum step at 0.5 ns and trtol at 3. With bypass, or a 1 ns step at the
 * default trtol, a latch of the clock generator was seen to resolve inside one accepted step and lose
 * an output edge. These settings were chosen against a reference at a four times finer step (design
 * notes, solver settings), and benches/settle.sp uses them too.
-.option klu trtol=1
+.option klu trtol=3
 .csparam max_step = 0.5n
 
 .param tclk=100n

@@ -34,7 +34,7 @@ A latch of the clock generator can jump to its other state inside one large acce
      - 0
      - 3217, 3234 wall
    * - Second study, func from its armed start (1.47 us), trtol = 1 in every run, reference 0.125 ns
-     - 0.5 ns (chosen)
+     - 0.5 ns
      - 0.008 LSB
      - 0.017 LSB
      - 491, 537 CPU
@@ -48,8 +48,13 @@ A latch of the clock generator can jump to its other state inside one large acce
      - 0
      - 0
      - 791, 836 CPU
+   * - 
+     - 0.5 ns, trtol = 3 (chosen)
+     - 0.045 LSB
+     - 0.047 LSB
+     - 365, 413 CPU
 
-No setting lost an edge in these runs, and the second study used the circuit with the reworked clock generator and the earlier comparator. The whole-channel benches and the settle bench use KLU, a 0.5 ns maximum step and trtol = 1 (benches/chan_fixture.spice), which is within 0.02 LSB of the reference at both corners. The 1 ns step also stays within 0.1 LSB, but saves only 9% of the time for three times the error at ff_cold.
+No setting lost an edge in these runs. The second study used the circuit with the reworked clock generator and the earlier comparator, and its last row was run against the same reference. The whole-channel benches and the settle bench use KLU, a 0.5 ns maximum step and trtol = 3 (benches/chan_fixture.spice): within 0.05 LSB of the reference at both corners, for a quarter less time than trtol = 1. The 1 ns step at trtol = 1 saved only 9%.
 
 Starting state
 --------------
