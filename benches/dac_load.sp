@@ -1,4 +1,4 @@
-Threshold DAC on the reference pin at code 64
+Threshold DAC on the reference pin at code 16
 
 .include circuits/nepramp_dac.spice
 
@@ -7,8 +7,8 @@ vsupply vdd 0 {vdd}
 vrefsrc vref_src 0 0.6
 rref vref_src vref 1k
 
-* code 64, tap 66
-xdac vdd 0 vref 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 vth nepramp_dac
+* code 16, tap 18
+xdac vdd 0 vref 0 0 0 0 vdd 0 0 vdd vdd vdd vdd 0 vdd vdd vth nepramp_dac
 
 .control
 set num_threads=1

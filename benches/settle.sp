@@ -10,7 +10,7 @@ Nepramp current source and ramp, settled at 10 MHz
 .option klu trtol=3
 
 .param tclk=100n edge=200p
-.param vref_pin=0.553 vth_pin=0.285
+.param vref_pin=0.537 vth_pin=0.075
 .csparam half_period = {tclk/2}
 .csparam vhalf = {vdd/2}
 .csparam tclk_cs = {tclk}
@@ -19,13 +19,15 @@ Nepramp current source and ramp, settled at 10 MHz
 .param cr = {sw_cap_mim_ca*pow(29.38 + sw_cap_mim_dw*1e6, 2)}
 .csparam cr_cs = {cr}
 
-* supply, and the reference and threshold at the levels that the DAC sets at code 64
+* supply, and the reference and threshold at the levels that the DAC sets at code 16
 * make_ic solves the DAC's operating point first (benches/dac_load.sp) and gives its levels
-* here, because the DAC's decoders would make this run several times slower.
+* here, because the DAC's decoders would make this run several times slower. Code 16 fires about
+* 20 ns into the period, so the ramp and the comparator are idle by the falling clock edge, as
+* they are at a channel's time zero.
 vsupply vdd 0 {vdd}
 vrefsrc vref 0 {vref_pin}
 vthsrc vth_src 0 {vth_pin}
-rth vth_src vth 2k
+rth vth_src vth 1k
 
 * clock through 1 kOhm, low for the first half period as in the channel
 vclk clk_src 0 pulse(0 {vdd} {tclk/2} {edge} {edge} {tclk/2-edge} {tclk})
@@ -119,10 +121,10 @@ let share_a = (x_top - x_bottom)/x_top
 echo "share_a = $&share_a"
 meas tran vref_inner avg v(vref) from=7u to=8u
 
-* ramp slope against the reference: 1 when Cr is right
-meas tran ramp_low when v(ramp)=0.05 rise=1 from=7u
-meas tran ramp_high when v(ramp)=0.25 rise=1 from=7u
-let ramp_slope = 0.2/(ramp_high - ramp_low)
+* ramp slope against the reference below the code 16 threshold: 1 when Cr is right
+meas tran ramp_low when v(ramp)=0.015 rise=1 from=7u
+meas tran ramp_high when v(ramp)=0.065 rise=1 from=7u
+let ramp_slope = 0.05/(ramp_high - ramp_low)
 let ramp_period_ratio = ramp_slope*tclk_cs/vref_inner
 echo "ramp_period_ratio = $&ramp_period_ratio"
 
