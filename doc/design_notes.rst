@@ -61,14 +61,60 @@ Starting state
 
 The simulator's operating point of the channel is the loop's zero-current state, so every whole-channel run starts from initial conditions. ``make ic`` (sizing/make_ic.py) settles the current source for 8 us at every process, supply and temperature that a bench visits (the five corners, and each process at the other supply and temperature ends, 13 rows), picks the row by the process, vdd and temperature, and writes the loop's nodes into build/ic/nepramp_ic.spice. The settle bench runs the channel's own clock generator, comparator, ramp and current source, with the reference and the threshold at the levels that the DAC sets at code 16, which a short operating-point run of the DAC (benches/dac_load.sp) finds first at the same corner. The DAC itself is left out of the settle run, because its decoders made that run take over 10 minutes. A channel's time zero is a falling clock edge with the ramp empty and the comparator idle, so the settle run reads the loop's slow nodes at such an edge and takes x back to it along x's own slope; at code 16 the ramp has fired 30 ns before that edge. Read at code 64, where the comparator fires just after the falling edge, the table started func 0.48% off at tt, and read 13.5 ns after the edge it started 0.17% off. The process is read from the kit's oxide-thickness parameter, which differs between ff, tt and ss.
 
-The same file sets the control logic's flip-flops to the state that they reach once reset has been released and bias_ok has been qualified for 16 periods (arm high, code registers at 0), through the storage nodes of the kit's flip-flops. rst_n then stays high, and a run needs no reset and no 16 qualifying periods, which had cost 1.9 us of every run. The first two periods are not measured, because the first ramp after a long idle fired 0.1 ns later than the next one (func, tt). Reset, bias_ok and the qualification are covered by the startup bench and ``make restart``.
+The same file sets the control logic's flip-flops to the state that they reach once reset has been released and bias_ok has been qualified for 16 periods (arm high, code registers at 0), through the storage nodes of the kit's flip-flops. rst_n then stays high, and a run needs no reset and no 16 qualifying periods, which had cost 1.9 us of every run. The first two periods are not measured, because the first ramp after a long idle fired 0.1 ns later than the next one (func, tt). The startup bench checks bias_ok's timing from zero bias at every corner. ``make restart``, which runs the whole channel from zero bias through reset and the qualification, was last run on the first cut's circuit and has not been run on this one.
 
 Each whole-channel bench prints its settling error (the change of x's mean between the first and the last measured period) and counts its periods without exactly one output edge, and both are project rows.
 
 Simulation cost
 ---------------
 
-BENCH_TIMES
+A run of ``.ci/run`` on a clean clone took 57.5 minutes on 8 cores (374 CPU minutes), about 7 of them in ``make all`` (mostly the 13 settle runs, 190 to 210 CPU s each) and the rest in the sign-off runs. Two longer runs outside CI shared the machine for part of it, and the dnl and power benches also ran at four corners that their project rows did not need until they were stopped, so a run with those rows limited to tt should be a few minutes shorter. Each bench's wall time, with about eight runs sharing the machine (flow/ci_report.py):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Total s
+     - Longest s
+     - Simulated us a run
+   * - dnl
+     - 1 at tt (four more stopped)
+     - 2507
+     - 2507
+     - 11.47
+   * - func
+     - 5
+     - 1716
+     - 393
+     - 1.47
+   * - gain
+     - 5
+     - 1213
+     - 294
+     - 0.97
+   * - mismatch
+     - 30
+     - 4128
+     - 154
+     - 0.47
+   * - drift, supply
+     - 5 and 5
+     - 1152, 1137
+     - 256, 262
+     - 2 x 0.47
+   * - power
+     - 1 at tt (four more stopped)
+     - 287
+     - 287
+     - 1.27
+   * - clkgen, dac, comp, loop, startup
+     - 25
+     - 3875
+     - 414
+     - block benches
+
+The channel costs about 230 wall seconds a simulated microsecond with eight runs sharing the machine, so dnl's single run of 11.47 us sets the length of CI. The run measures from each run's third period, against its 31st before the logic started armed; without that the mismatch bench alone would take about as long as the whole run does now.
 
 Design failures
 ---------------
@@ -125,10 +171,13 @@ bias_ok detector blind at -40 C inside the channel
    In the channel the DAC draws 47 uA through the 1 kOhm reference source, so vref sits at 0.553 V instead of 0.6 V. The detector's vref-present NMOS (W = 20 um, L = 1 um) then sinks only 0.27 to 0.68 uA at -40 C (L 1 tables at ss_cold and ff_cold), no more than the detector's pull-up, so kb stalled at 1.17 V and bias_ok stayed low: the drift bench's -40 C run at tt and the supply bench's 1.98 V run at ss_cold gave no output edge at all. The device is now W = 200 um, which gives 2.7 uA at ss_cold, and the operating point at 1.8 V and -40 C shows kb at 8 mV and bias_ok high (drift bench, tt, cold run). It stays off with vref absent, and bias_ok stays low without vref at ff_cold (isrc_restart bench).
 
 Gain error centred between corners
-   With Cr sized at tt by the settle bench, the whole channel's gain error was -1.4 to -1.7% at tt (func bench, between codes 16, 80 and 111) and +1.7% at ss_hot (gain bench), so function_tt read 1.88 LSB against its 2 LSB limit. Cr was raised by 0.9% (29.38 um square) to put the two corners either side of zero. The spread itself comes mostly from the comparator's ramp-side input capacitance, which is still open.
+   With Cr sized at tt by the settle bench, the whole channel's gain error was -1.4 to -1.7% at tt and +1.7% at ss_hot, so function_tt read 1.88 LSB against its 2 LSB limit. Cr was raised by 0.9% (29.38 um square) to put the two corners either side of zero. Cr has not been resized since: the widened current-source switches raised the loop current by about 1%, and the drawn ramp cell adds 29 fF to the ramp node, which brings it back. With the extracted ramp the gain error reads -1.56% (ss_cold) to 0.00% (ff_hot) and function_tt 0.90 LSB (CI run); the same func at tt with the schematic ramp read 2.41 LSB.
 
 Settled-state table misses process at the other supply
    The supply bench moves vdd inside its deck, and the settled-state table picked its row by supply and temperature only. At ss_hot, for example, the 1.98 V run started from the ff_hot row, so the loop started 0.6 to 1.7% off and the ss and ff supply figures (2.2 to 16 ns) were not valid. The table also came from a settle run with ideal phases (a 3 ns gap against the channel's 1.1 to 1.8 ns) and a 1 ns step, and channel runs at a finer step started 0.12 to 0.23% off (func, tt and ff_cold, 0.25 ns step). The table now has a row for each process at each supply and temperature end that a bench visits, made with the channel's clock generator and solver settings (see Starting state).
+
+Channel loop settles away from the settle bench
+   With the table made as described under Starting state, func still started 0.48% (tt) and 0.67% (ss_cold) off, and only 0.04% at ff_hot: the channel's first period sits 1.8 to 4.0 mV above the settle bench's mean x, rises for a few periods, and is still 0.4 to 3.3 mV above it at the end of the run (func, extracted ramp). The sawtooth's shape matches the settle bench's within a few millivolts, and the same run with the schematic ramp gives the same 0.48%, so neither the starting x nor the drawn ramp is the cause. What differs is the rest of the channel around the loop (the DAC on vref, the logic and the comparator on the real threshold), and which part moves the loop is still open. Until it is found every whole-channel figure is taken while x still moves by up to about 0.5%, and the settle_error rows say so.
 
 Loop current moved with supply
    The supply shift at code 64 (0.93 ns at tt from 1.62 to 1.98 V, 0.25 ns step) was taken apart by the supply bench's parts: the ramp's slope rose 1.75% (-0.91 ns), its start moved -1.4 mV (+0.25 ns), and the comparator (-0.16 ns), clk to rst_g (-0.08 ns) and vth (-0.03 ns) made the rest. A settle run with current probes in the ramp cell split the slope's change into the loop current (+0.83%), the mirror's output against its reference in the slope window (+0.09%) and the ramp node's capacitance with the comparator on it (-0.60%, none without it). The loop current moved because each Csc trails x by Csc*dx/dt*Ron when it leaves x, and Ron of the W = 1 um x-side switch falls with supply (1 to 3 kOhm). The x-side switches are now W = 5 um, which balances the remaining lag against the emptying switch's channel charge: the loop current moves -0.06% (tt), +0.06% (ss_cold) and -0.11% (ff_hot) from 1.62 to 1.98 V, against +0.83%, +1.51% and about +0.8% with W = 1 um (settle runs with probes; W = 3, 4 and 6 um gave +0.13, +0.02 and -0.12% at tt).
@@ -173,9 +222,14 @@ Mismatch
      - 0.376 ns
      - 0.4 ns
 
-The OTA's offset and Csc's mismatch reach the ramp only through the loop, which settles in about 1 us, while the whole-channel mismatch bench starts every sample from the nominal settled loop and measures its third and fourth periods. LONG_SAMPLE
+The OTA's offset and Csc's mismatch reach the ramp only through the loop, which settles in about 1 us, while the whole-channel mismatch bench starts every sample from the nominal settled loop and measures its third and fourth periods. ``make mismatch-long`` runs one sample (seed 7, tt, schematic ramp) for 3.47 us at code 96: its delay moved from 77.40 ns over its third and fourth periods to 78.66 ns over its last two, 1.26 ns, and its settling error read 1.04%. Part of that is the loop's slow response to the sample's mismatch and part is the channel's loop settling away from the settle bench even without mismatch (see Design failures), so delay_sigma from the mismatch bench is not a valid figure until both are solved.
+
+Crossed corners
+---------------
+
+``make crossed`` (flow/crossed.py) runs each block's shortest bench (clkgen, dac, comp, loop, startup) in plain ngspice where the locked corners do not reach: ss at -40 C at both 1.62 and 1.98 V, ff at 125 C and 1.62 V, ss transistors with low resistors and capacitors (1.62 V, 125 C), and ff transistors with high ones (1.98 V, -40 C). Each figure is held to its row. All 55 figures were met (schematic, the blocks as they stand, one run on one core, about 65 minutes beside other runs). The tightest were vth_settle_down at 3.50 ns (ss, -40 C, 1.62 V) against 4.0 ns, fire_to_out_shift at 0.108 ns against 0.15 ns at the same corner, and the phase gap at 1.27 ns (ff, 125 C, 1.62 V) against its 1.0 ns floor.
 
 Zero bias and a stopped clock
 -----------------------------
 
-``make restart`` runs the channel at tt from every node at zero, with a 1 us supply ramp, code 64, and the clock stopped from 12.02 to 22.02 us, for 40 us (schematic, 2970 s of CPU). bias_ok rose at 8.3 us and the first output edge came at 10.21 us, within 0.11 ns of the settled 55.43 ns. bias_ok fell 1.4 us after the clock stopped, no output edge came during the stop, and the first output edge after the restart came 15.29 us (153 periods) later. The run counted no false edge (a delay more than 2 ns from the settled one) and no pulse narrower than 5 ns. A first run of 36 us ended before the output came back, so the run was lengthened.
+The run below was made on the first cut's circuit and has not been repeated since the changes in these notes. ``make restart`` runs the channel at tt from every node at zero, with a 1 us supply ramp, code 64, and the clock stopped from 12.02 to 22.02 us, for 40 us (schematic, 2970 s of CPU). bias_ok rose at 8.3 us and the first output edge came at 10.21 us, within 0.11 ns of the settled 55.43 ns. bias_ok fell 1.4 us after the clock stopped, no output edge came during the stop, and the first output edge after the restart came 15.29 us (153 periods) later. The run counted no false edge (a delay more than 2 ns from the settled one) and no pulse narrower than 5 ns. A first run of 36 us ended before the output came back, so the run was lengthened.

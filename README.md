@@ -50,31 +50,33 @@ The OTA and comparator input pairs are pfet_01v8_lvt rather than pfet_01v8, beca
 
 ## Results
 
-Every figure below is from a schematic simulation of the whole channel, all blocks as transistors and the logic as kit cells, with estimated wire loads. No layout is drawn yet, so no figure is from an extracted layout, and no figure is from the model, which is not built yet. They come from the CI run of `signoff run signoff/nepramp.toml` (through `make ci` on a clean clone), which measures every row at every corner. That run ends in SIGNOFF OPEN: everything that fails is listed in `signoff/pending`, with its figure.
+Every figure below comes from a run of `.ci/run` on a clean clone (57 minutes on 8 cores), whose `signoff run signoff/nepramp.toml` measures every row at every corner. The whole-channel figures are of the channel with every block as transistors, the logic as kit cells, and the ramp cell as its extracted layout (C only); the other blocks are schematics with estimated wire loads. No figure is from the model, which is not built yet. That run ended in SIGNOFF FAIL, because `signoff/pending` was rewritten from its report only afterwards and because the dnl and power benches ran at corners that their project rows do not need and were stopped there; the rows are now limited to tt, and the list holds every item that failed, with its figure.
 
-| Row | Limit | Figure (schematic) | Status |
+Note that the settling-error rows fail: the channel's loop still moves by up to about 0.7% while the figures are taken, so every whole-channel figure below carries that caveat (design notes, "Channel loop settles away from the settle bench"). delay_sigma in particular is not a valid figure yet, because a long mismatch sample moved 1.26 ns after its third period.
+
+| Row | Limit | Figure (extracted ramp, other blocks schematic) | Status |
 |---|---|---|---|
-| function_tt, worst \|d(n) - d(0) - n*T/128\| at tt | at most 2 LSB | 1.55 LSB | met |
-| function, every corner | at most 6 LSB | 0.44 to 1.55 LSB | met |
-| function_edges, periods without exactly one output edge | 0 | 0 at tt, ss_hot, ss_cold; 1 at ff_hot; 4 at ff_cold | missed |
-| gain_error, codes 16 to 96 | within ±5% | -0.18% tt, +1.44% ss_hot, +0.03% ss_cold, +1.40% ff_hot; ff_cold lost its edges | open |
-| dnl at tt | at most 0.5 LSB | not measured: four codes lost their edges | open |
-| delay_sigma at code 96, 30 samples | at most 0.6 ns | 1.56 ns over 29 samples, raised by two that lost edges | open |
-| temp_drift at code 64 | at most 15 ps/C | 9.4 tt, 14.4 ss_cold; ff_cold lost its edges | open |
-| supply_shift at code 64 | at most 0.5 ns | 1.06 ns at tt | missed |
-| power at tt | at most 1.1 mW | 0.37 mW | met |
-| loop_phase_margin | at least 45 deg | 67.3 to 80.6 deg | met |
-| startup from zero bias | at most 50 us | 7.6 to 10.7 us | met |
+| function_tt, worst \|d(n) - d(0) - n*T/128\| at tt | at most 2 LSB | 0.90 LSB | met |
+| function, every corner | at most 6 LSB | 0.16 to 1.49 LSB | met |
+| function_edges, periods without exactly one output edge | 0 | 0 at every corner | met |
+| gain_error, codes 16 to 96 | within ±5% | -1.56% (ss_cold) to 0.00% (ff_hot) | met |
+| dnl at tt | at most 0.5 LSB | 0.18 LSB (INL 0.48 LSB over all 112 codes) | met |
+| delay_sigma at code 96, 30 samples | at most 0.6 ns | 0.35 ns, not valid (samples start off their settled loop) | listed |
+| temp_drift at code 64 | at most 15 ps/C | 11.7 tt, 14.2 ss_cold, 8.7 ff_cold | met |
+| supply_shift at code 64 | at most 0.5 ns | 0.46 tt, 0.76 ss_hot, 0.53 ss_cold, 0.31 ff_hot, 0.22 ff_cold ns | missed at ss_hot and ss_cold |
+| power at tt | at most 1.1 mW | 0.40 mW (0.36 from vdd, 0.04 from vref) | met |
+| loop_phase_margin | at least 45 deg | 67.1 to 80.5 deg | met |
+| startup from zero bias | at most 50 us | 7.6 to 10.8 us | met |
 | model_delay, inl_model, jitter | | the model and the jitter estimate are not built yet | open |
 | logic_bench, logic_reset, flow rows | | the logic bench, reset test and flow are not built yet | open |
 
-The project's own rows add these figures from the same run: non-overlap gap 0.94 ns at ff_cold against 1.0 ns (missed), clk-to-rst_g and fire-to-out shifts at most 0.114 and 0.118 ns (met, 0.15 ns allowed), run's hold margin at least 1.76 ns (met), vth settling after the 111-to-0 step 4.05 to 8.7 ns against 4 ns (missed), code 0 after code 111 moved 0.28 LSB at tt and 4.3 LSB at ss_hot against 0.1 LSB (missed), the comparator at rest at most 0.4 mV (met), and the settling error at the first measured edge 0.013 to 0.105% against 0.05% (missed at tt and ff_hot).
+The project's own rows add these figures from the same run. Met: non-overlap gap 1.08 to 1.57 ns (1.0 to 2.0 ns allowed), clk-to-rst_g and fire-to-out shifts at most 0.085 and 0.108 ns (0.15 ns allowed), run's hold margin at least 1.36 ns, no output edge in a forced period, vth settling after the 111-to-0 step 1.9 to 3.7 ns (4 ns allowed), tap error at most 0.0035 LSB, the comparator at rest at most 0.3 mV, the start-up path's leak, every whole-channel bench's edge count (one edge in every period, at every corner and in every mismatch sample), and the supply shift's parts adding up within 0.007 ns. Missed: code 0 after code 111 moved 0.085 to 0.94 LSB against 0.1 LSB (reset_memory), the spread of one code's delays 0.19 to 0.98 LSB against 0.1 LSB (repeat_spread), and every settling-error row (0.04 to 0.74%).
 
-From zero bias at tt (`make restart`, schematic, 40 us with the clock stopped from 12 to 22 us), the first output edge came at 10.2 us, within 0.11 ns of the settled delay of 55.43 ns at code 64. There was no false or runt edge and no edge while the clock was stopped, and the output came back 15.3 us (153 periods) after the clock restarted.
+The ramp cell (signoff/ramp.toml, extracted layout) passes DRC and LVS, takes 5170 um2, and its reset time constant Ron*Cr is 0.07 to 0.24 ns against 1 ns. The crossed corners (`make crossed`, schematic blocks) met every block row. From zero bias at tt (`make restart`, schematic, run on the first cut's circuit and not rerun since), the first output edge came at 10.2 us with no false or runt edge and no edge while the clock was stopped.
 
 ## Using it
 
-Three tools beside the kit are needed: ngspice, Yosys and `signoff`, the project's sign-off command, which judges every row of the specification at every corner. Only a run whose last line reads SIGNOFF PASS is signed off. Until then `signoff run` ends in SIGNOFF OPEN, which means that everything that failed is listed in `signoff/pending`.
+Four tools beside the kit are needed: ngspice, Yosys, Magic (which draws the ramp cell) and `signoff`, the project's sign-off command, which judges every row of the specification at every corner. Only a run whose last line reads SIGNOFF PASS is signed off. Until then `signoff run` ends in SIGNOFF OPEN, which means that everything that failed is listed in `signoff/pending`.
 
 To install the Python packages, build what the channel needs, run it at tt and print its delays for a few codes (0, 16, 48, 80, 111 and 0):
 
@@ -88,7 +90,7 @@ To run the tests, as CI does (Python packages, tables, logic netlist, initial co
 make ci
 ```
 
-`make restart` runs the channel from zero bias through a 10 us clock stop (40 us of simulation, about 45 minutes, outside CI). `make tables` writes the gm/ID and gate-delay tables into build/tables and prints each input pair's headroom at every corner.
+`make restart` runs the channel from zero bias through a 10 us clock stop (40 us of simulation, about 45 minutes, outside CI). `make tables` writes the gm/ID and gate-delay tables into build/tables and prints each input pair's headroom at every corner. Longer runs outside CI are make targets too: `make convergence` (the solver settings against a finer step), `make crossed` (each block at the crossed corners), `make sigma-split` (delay sigma by block), `make mismatch-long` (one mismatch sample for 3.5 us) and `make pictures` (the layout picture in doc/).
 
 ## Repository
 
@@ -96,9 +98,10 @@ make ci
 |---|---|
 | circuits/ | One SPICE subcircuit a block, and the channel |
 | rtl/ | The control logic in SystemVerilog |
-| flow/ | Yosys script, netlist-to-SPICE generator, CI report, long-run runner |
+| flow/ | Yosys script, netlist-to-SPICE generator, CI report, long-run runner, convergence study, crossed corners, sigma split |
 | sizing/ | Kit sweeps for the gm/ID and delay tables, and the settled-state generator |
 | benches/ | ngspice decks, one per row, and the delay measurement |
-| signoff/ | The configuration, the locked limits and the pending list |
-| tests/ | Known-answer tests of the measurement, with their synthetic records in tests/cases/ |
-| doc/ | Design notes and the design review |
+| layout/ | The ramp cell's Magic script and the layout picture script |
+| signoff/ | The configurations (channel and ramp cell), the locked limits and the pending list |
+| tests/ | Known-answer tests of the measurement, with their synthetic records in tests/cases/, and planted faults in tests/faults/ |
+| doc/ | Design notes, the design review and the layout picture |
