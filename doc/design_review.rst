@@ -112,7 +112,7 @@ Second review
      - 120 fF of layout on the ramp node lowers the slope by 6% while the schematic passes
      - Serious
      - The gain, mismatch and model benches use the extracted ramp and comp inside the channel
-     - Not yet: the ramp and comp layouts. Until then those rows are judged on the schematic, and signoff/pending says so.
+     - The ramp cell is drawn, passes DRC and LVS (signoff/ramp.toml), and every whole-channel bench simulates its extracted netlist. Not yet: the comparator's layout, so those rows still judge its schematic, and signoff/pending says so.
    * - Reset time constant
      - With Ron*Cr of 1 ns, code 0 after code 111 starts above its threshold
      - Serious
