@@ -6,7 +6,7 @@ These notes keep each design failure met while building the channel, with its ca
 Solver settings
 ---------------
 
-The whole channel holds about 1,800 MOS devices: the control logic's 57 kit cells account for 905 of them and the DAC's decoders for about 560. Each accepted time point costs device evaluation rather than matrix work, so KLU is used and device bypass is kept off.
+The whole channel holds about 1,600 MOS devices: the control logic's 57 kit cells account for 905 of them and the DAC's decoders (fourteen nor4_2 and nine nor3_2 cells) for about 330. Each accepted time point costs device evaluation rather than matrix work, so KLU is used and device bypass is kept off.
 
 A latch of the clock generator can jump to its other state inside one large accepted step while none of its inputs has moved, and ngspice accepts the point. With a 1 ns maximum step at the default trtol this lost output edges (see below). The settings were therefore chosen by ``make convergence``, which runs func at tt and ff_cold with each candidate and with a reference at a finer step, and compares the delay of every period.
 
