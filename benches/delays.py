@@ -92,12 +92,17 @@ def periods(columns, start=START):
     return rows
 
 
-def code_delays(rows):
-    delays = {}
+def delays_by_code(rows):
+    """Every measured delay of each code."""
+    found = {}
     for row in rows:
         if row["delay"] is not None:
-            delays.setdefault(row["code"], []).append(row["delay"])
-    return {code: float(np.mean(values)) for code, values in delays.items()}
+            found.setdefault(row["code"], []).append(row["delay"])
+    return found
+
+
+def code_delays(rows):
+    return {code: float(np.mean(values)) for code, values in delays_by_code(rows).items()}
 
 
 def require(delays, codes):
@@ -135,11 +140,7 @@ def reset_memory_lsb(rows):
 
 def repeat_spread_lsb(rows):
     """Widest spread of the delays measured at one code, in LSB."""
-    found = {}
-    for row in rows:
-        if row["delay"] is not None:
-            found.setdefault(row["code"], []).append(row["delay"])
-    repeated = [values for values in found.values() if len(values) > 1]
+    repeated = [values for values in delays_by_code(rows).values() if len(values) > 1]
     if not repeated:
         raise RecordError("no code was measured in more than one period")
     return max(max(values) - min(values) for values in repeated) / LSB
