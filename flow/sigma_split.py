@@ -96,10 +96,20 @@ def check_capacitors(deck):
             raise SystemExit(f"{deck}: {instance} is {size(deck, instance)}, {path} has {size(path, instance)}")
 
 
+def deck_text(part, seed, entry):
+    text = kit.compose(ROOT / part["deck"], entry, part["leaves"])
+    nominal = kit.header(entry)
+    if nominal not in text:
+        raise SystemExit(f"{part['deck']}: model header not found")
+    lines = text.replace(nominal, kit.header(entry, mismatch=True)).split("\n")
+    lines.insert(1, f".option seed={seed}")
+    return "\n".join(lines)
+
+
 def simulate(part, seed, entry, out):
     """One seed of one part: the figure and the run's CPU seconds."""
     folder = out / part["name"]
-    log = kit.run(kit.compose(ROOT / part["deck"], entry, part["leaves"], seed), folder, f"seed{seed}")
+    log = kit.run(deck_text(part, seed, entry), folder, f"seed{seed}")
     failure = FAILURES.search(log)
     if failure:
         raise RuntimeError(f"{folder}/seed{seed}.log: {failure[0]}")
