@@ -19,6 +19,8 @@
 * armed from its initial conditions
 .param reset_level={vdd}
 .param reset_release=20n
+* a settled start brings the first rising clock edge forward to match its loop state
+.param clock_lead=0
 
 * supply and reference
 vsupply vdd 0 pwl(0 {supply_start} {supply_ramp} {vdd})
@@ -26,7 +28,7 @@ vrefsrc vref_src 0 {vref_level}
 rvref vref_src vref 1k
 
 * clock through 1 kOhm, stopped low between clock_stop and clock_restart
-vclkpulse clk_pulse 0 pulse(0 {vdd} {tclk/2} 200p 200p {tclk/2-200p} {tclk})
+vclkpulse clk_pulse 0 pulse(0 {vdd} {tclk/2-clock_lead} 200p 200p {tclk/2-200p} {tclk})
 vclkgate clk_gate 0 pwl(0 1 {clock_stop} 1 {clock_stop+200p} 0 {clock_restart} 0 {clock_restart+200p} 1)
 bclksrc clk_src 0 v={v(clk_pulse)*v(clk_gate)}
 rclk clk_src clk 1k

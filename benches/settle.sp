@@ -11,7 +11,6 @@ Nepramp current source and ramp, settled at 10 MHz
 
 .param tclk=100n edge=200p
 .param vref_pin=0.537 vth_pin=0.075
-.csparam half_period = {tclk/2}
 .csparam vhalf = {vdd/2}
 .csparam tclk_cs = {tclk}
 
@@ -72,35 +71,33 @@ bavg x 0 i = {gavg}*v(x)*v(avg_on)
 set num_threads=1
 save @m.xramp.xco0.msky130_fd_pr__pfet_01v8[id] @m.xramp.xco1.msky130_fd_pr__pfet_01v8[id]
 + @m.xramp.xco2.msky130_fd_pr__pfet_01v8[id] @m.xramp.xco3.msky130_fd_pr__pfet_01v8[id]
-+ v(ph2) v(x) v(vgp) v(vgc) v(vbn) v(vref) v(ramp) v(bias_ok) v(xota.o1) v(xota.d2) v(xota.tail) v(xota.n3) v(xota.n4) v(xota.nc) v(xota.ks)
++ v(ph2) v(x) v(xisrc.c2) v(vgp) v(vgc) v(vbn) v(vref) v(ramp) v(bias_ok) v(xota.o1) v(xota.d2) v(xota.tail) v(xota.n3) v(xota.n4) v(xota.nc) v(xota.ks)
 tran 0.2n 8u 0 0.5n
 
 * settled loop nodes at the channel's time zero
-* A channel whose clock starts low starts with ph2 high and the other capacitor empty, so
-* whole-channel runs take these values as their initial conditions, and its time zero is the falling
-* clock edge at 7 us here. The sharing of charge takes about 10 ns, so x is read 12 ns after ph2 rises
-* and taken back to that edge along its own slope, measured over the next 10 ns. The slower nodes are
-* read at the edge itself.
+* A channel starts with the clock low, ph2 high and c2 on x, so every node is read here at one
+* moment in that state, 12 ns after ph2 rises, once c2 has shared its charge with x. The channel's
+* first rising edge then comes clock_lead earlier than half a period, as it does here. Read at the
+* falling edge instead, the OTA missed the kick that the sharing gives o1, and the channel's loop
+* started 0.5 to 0.7% off.
 meas tran ph2_rise when v(ph2)=vhalf rise=1 from=7u
 let snap = ph2_rise + 12n
-let later = snap + 10n
-let lead = snap - 7u
-meas tran x_snap find v(x) at=$&snap
-meas tran x_later find v(x) at=$&later
+let ic_lead = snap - 7u
+print ic_lead
+meas tran ic_x find v(x) at=$&snap
+meas tran ic_c2 find v(xisrc.c2) at=$&snap
+meas tran ic_vgp find v(vgp) at=$&snap
+meas tran ic_vgc find v(vgc) at=$&snap
+meas tran ic_vbn find v(vbn) at=$&snap
+meas tran ic_o1 find v(xota.o1) at=$&snap
+meas tran ic_d2 find v(xota.d2) at=$&snap
+meas tran ic_tail find v(xota.tail) at=$&snap
+meas tran ic_n3 find v(xota.n3) at=$&snap
+meas tran ic_n4 find v(xota.n4) at=$&snap
+meas tran ic_nc find v(xota.nc) at=$&snap
+meas tran ic_ks find v(xota.ks) at=$&snap
 meas tran x_top max v(x) from=7u to=8u
 meas tran x_bottom min v(x) from=7u to=8u
-let ic_x = x_snap - (x_later - x_snap)*lead/10n
-print ic_x
-meas tran ic_vgp find v(vgp) at=7u
-meas tran ic_vgc find v(vgc) at=7u
-meas tran ic_vbn find v(vbn) at=7u
-meas tran ic_o1 find v(xota.o1) at=7u
-meas tran ic_d2 find v(xota.d2) at=7u
-meas tran ic_tail find v(xota.tail) at=7u
-meas tran ic_n3 find v(xota.n3) at=7u
-meas tran ic_n4 find v(xota.n4) at=7u
-meas tran ic_nc find v(xota.nc) at=7u
-meas tran ic_ks find v(xota.ks) at=7u
 
 * settled averages over the last ten periods
 meas tran x_avg avg v(x) from=7u to=8u

@@ -23,6 +23,7 @@ STORAGE = {"a_761_289#": True, "a_543_47#": False, "a_1108_47#": True, "a_1283_2
 # settle deck's figure, and the node it stands for in a channel named xchan
 NODES = {
     "x": "xchan.x",
+    "c2": "xchan.xisrc.c2",
     "vgp": "xchan.vgp",
     "vgc": "xchan.vgc",
     "vbn": "xchan.vbn",
@@ -80,7 +81,7 @@ def settle(entry, out):
     deck = deck.replace("\n.control", f"\n.param {given}\n.control", 1)
     log = kit.run(deck, folder, "settle")
     run = f"settle run {entry['name']}"
-    values = {name: figure(log, f"ic_{name}", run) for name in NODES}
+    values = {name: figure(log, f"ic_{name}", run) for name in [*NODES, "lead"]}
     drift = figure(log, "x_drift_pct", run)
     if abs(drift) > 0.05:
         raise SystemExit(f"{run} is not settled (x drift {drift:g} %)")
@@ -154,8 +155,12 @@ def main():
     ]
     for name in NODES:
         lines.append(f".param ic_{name} = {{{choose(table, name)}}}")
+    lines.append(f".param ic_lead = {{{choose(table, 'lead')}}}")
     lines.append("")
     lines += [f".ic v({node})={{ic_{name}}}" for name, node in NODES.items()]
+
+    # bring the first clock edge forward by the settle run's time from its falling edge to ph2
+    lines += ["", ".param clock_lead = {ic_lead}"]
 
     # start the bias_ok timer expired, as it is in any settled loop
     lines += ["", ".ic v(xchan.xisrc.tmr)={vdd}"]
