@@ -41,15 +41,15 @@ ic: $(BUILD)/ic/nepramp_ic.spice
 $(BUILD)/ic/nepramp_ic.spice: sizing/make_ic.py sizing/kit.py benches/settle.sp benches/dac_load.sp $(BUILD)/ctrl/nepramp_ctrl.spice circuits/nepramp_ota.spice circuits/nepramp_isrc.spice circuits/nepramp_ramp.spice circuits/nepramp_comp.spice circuits/nepramp_dac.spice circuits/nepramp_clkgen.spice
 	$(PYTHON) sizing/make_ic.py $@
 
-# drawn ramp cell
+# drawn cells
 .PHONY: layout
-layout: $(BUILD)/layout/nepramp_ramp.gds
+layout: $(BUILD)/layout/nepramp_ramp.gds $(BUILD)/layout/nepramp_comp.gds
 
-$(BUILD)/layout/nepramp_ramp.gds: layout/nepramp_ramp.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/cell.tcl
 	mkdir -p $(BUILD)/layout
-	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/nepramp_ramp.tcl < /dev/null > magic.log 2>&1
-	grep '^nepramp_ramp' $(BUILD)/layout/magic.log
-	grep -q '^nepramp_ramp: wrote' $(BUILD)/layout/magic.log
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/$< < /dev/null > $*.log 2>&1
+	grep '^$*' $(BUILD)/layout/$*.log
+	grep -q '^$*: wrote' $(BUILD)/layout/$*.log
 
 # known-answer tests of the measurement scripts
 test:
@@ -98,9 +98,10 @@ crossed: setup
 sigma-split: setup
 	$(PYTHON) flow/sigma_split.py
 
-# picture of the drawn ramp cell for the docs (committed)
+# pictures of the drawn cells for the docs (committed)
 pictures: layout
 	$(PYTHON_EXE) layout/picture.py $(BUILD)/layout/nepramp_ramp.gds doc/nepramp_ramp_layout.png
+	$(PYTHON_EXE) layout/picture.py $(BUILD)/layout/nepramp_comp.gds doc/nepramp_comp_layout.png 800 760
 
 # one mismatch sample at code 96 for 3.5 us: how far the delay moves after the third period as the loop settles
 mismatch-long: setup ctrl ic

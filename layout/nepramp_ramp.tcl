@@ -23,14 +23,11 @@ if {$cascode_w != 2 * $unit_w} {
     error "nepramp_ramp: cascode width $cascode_w is not two unit strips"
 }
 
+source [file join [file dirname [info script]] cell.tcl]
+
 drc off
 snap internal
 load nepramp_ramp
-
-proc rect {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
 
 # Draw a diffusion contact row with its local interconnect
 proc contact_row {type x0 x1 y0} {
@@ -56,12 +53,6 @@ proc gate_contact {x0 yg} {
     rect pc [expr {$x0 + 0.1}] [expr {$yg - 0.01}] [expr {$x0 + 0.5}] [expr {$yg + $cut - 0.01}]
     rect li [expr {$x0 + 0.02}] [expr {$yg - 0.01}] [expr {$x0 + 0.58}] [expr {$yg + $cut - 0.01}]
     rect viali [expr {$x0 + 0.2}] [expr {$yg - 0.01}] [expr {$x0 + 0.4}] [expr {$yg + $cut - 0.01}]
-}
-
-proc label_port {name layer x0 y0 x1 y1 index} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    label $name center $layer
-    port make $index
 }
 
 # mirror column rows, bottom to top
@@ -315,15 +306,5 @@ label_port ramp m2 100.0 $bus(ramp) 101.0 [expr {$bus(ramp) + $bus_w}] 6
 label_port rst_g m1 113.2 3.0 113.7 3.5 7
 
 # check and write
-drc on
-select top cell
-drc check
-drc catchup
-set errors [drc listall why]
-puts "nepramp_ramp: [llength $errors] drc rule groups"
-foreach {why boxes} $errors {
-    puts "nepramp_ramp drc: $why, [llength $boxes] at [lindex $boxes 0]"
-}
-gds write nepramp_ramp.gds
-puts "nepramp_ramp: wrote [pwd]/nepramp_ramp.gds"
+finish_cell nepramp_ramp
 quit -noprompt
