@@ -59,7 +59,7 @@ xr3b d3b vss vss sky130_fd_pr__res_high_po w=0.35 l=43 $ matched to xr3a
 * current and does not follow vdd. xcb couples d3a's fall onto the pull-up gate, so u
 * rises fast instead of slewing on the bias current. With no bias only the leak holds u low.
 xmip u g vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ about 6 uA at rest, so the trip stays behind the 9.4 mV pedestal at ff_hot (comp bench, tap 2)
-xrb vbo g vss sky130_fd_pr__res_high_po w=0.35 l=62 $ 60 kOhm, g back within 0.05 ns of delay 11 ns after a fire at code 111 (chanmem run, ff_hot); 200 kOhm left code 0 after 111 0.74 ns early
+xrb vbo g vss sky130_fd_pr__res_high_po w=0.35 l=207 $ 200 kOhm; 60 kOhm took g's memory of a code-111 period away but slowed the drawn cell by 0.4 to 0.6 ns at the hot corners and put temp_drift over 15 ps/C (drift bench, tt and ss_cold)
 xcb g d3a sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, well above the gate it drives
 xmin u d3a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ trips 0.2 to 0.3 V above the stage 3 balance at tt
 xmlk u k vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ holds u low with no bias

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep each design failure met while building the channel, with its cause and its fix, and the cost of simulating the channel. Every figure here comes from a schematic simulation unless it says otherwise, and names the bench and corner that made it. The ramp cell is drawn (layout/nepramp_ramp.tcl); figures that come from its extracted netlist say so.
+These notes keep each design failure met while building the channel, with its cause and its fix, and the cost of simulating the channel. Every figure here comes from a schematic simulation unless it says otherwise, and names the bench and corner that made it. The ramp and comparator cells are drawn (layout/nepramp_ramp.tcl, layout/nepramp_comp.tcl); figures that come from their extracted netlists say so.
 
 Solver settings
 ---------------
@@ -59,7 +59,9 @@ No setting lost an edge in these runs. The second study used the circuit with th
 Starting state
 --------------
 
-The simulator's operating point of the channel is the loop's zero-current state, so every whole-channel run starts from initial conditions. ``make ic`` (sizing/make_ic.py) settles the current source for 8 us at every process, supply and temperature that a bench visits (the five corners, and each process at the other supply and temperature ends, 13 rows), picks the row by the process, vdd and temperature, and writes the loop's nodes into build/ic/nepramp_ic.spice. The settle bench runs the channel's own clock generator, comparator, ramp and current source, with the reference and the threshold at the levels that the DAC sets at code 16, which a short operating-point run of the DAC (benches/dac_load.sp) finds first at the same corner. The DAC itself is left out of the settle run, because its decoders made that run take over 10 minutes. A channel's time zero is a falling clock edge with the ramp empty and the comparator idle, so the settle run reads the loop's slow nodes at such an edge and takes x back to it along x's own slope; at code 16 the ramp has fired 30 ns before that edge. Read at code 64, where the comparator fires just after the falling edge, the table started func 0.48% off at tt, and read 13.5 ns after the edge it started 0.17% off. The process is read from the kit's oxide-thickness parameter, which differs between ff, tt and ss.
+The simulator's operating point of the channel is the loop's zero-current state, so every whole-channel run starts from initial conditions. ``make ic`` (sizing/make_ic.py) settles the current source for 8 us at every process, supply and temperature that a bench visits (the five corners, and each process at the other supply and temperature ends, 13 rows), picks the row by the process, vdd and temperature, and writes the loop's nodes into build/ic/nepramp_ic.spice. The settle bench runs the channel's own clock generator, comparator, ramp and current source (schematics), with the reference and the threshold at the levels that the DAC sets at code 16, which a short operating-point run of the DAC (benches/dac_load.sp) finds first at the same corner. The DAC itself is left out of the settle run, because its decoders made that run take over 10 minutes. The process is read from the kit's oxide-thickness parameter, which differs between ff, tt and ss.
+
+A channel starts with its clock low, ph2 high and c2 on x. The settle bench reads every loop node, c2 included, at one moment in that state: 12 ns after ph2 rises, once c2 has shared its charge with x. The table also gives the time from the settle run's falling clock edge to that moment (clock_lead, 13.7 ns at tt), and the channel's first rising edge comes that much earlier than half a period, so its first period runs exactly as the settle run's did. With this start func's settling error is 0.010 to 0.020% (tt, ss_cold, ff_hot, extracted ramp and comparator, plain signoff sim runs), and the x mean moved 0.006% over 1 us at code 16 (tt).
 
 The same file sets the control logic's flip-flops to the state that they reach once reset has been released and bias_ok has been qualified for 16 periods (arm high, code registers at 0), through the storage nodes of the kit's flip-flops. rst_n then stays high, and a run needs no reset and no 16 qualifying periods, which had cost 1.9 us of every run. The first two periods are not measured, because the first ramp after a long idle fired 0.1 ns later than the next one (func, tt). The startup bench checks bias_ok's timing from zero bias at every corner. ``make restart``, which runs the whole channel from zero bias through reset and the qualification, was last run on the first cut's circuit and has not been run on this one.
 
@@ -123,10 +125,12 @@ Comparator topology
    The first cut added a fourth, actively loaded stage after the three resistively loaded ones, to turn their small swing into a logic level. The comparator is now three resistively loaded lvt-PMOS stages and an inverting output. The first stage (56 uA, pair W = 100 um, L = 1.2 um for offset) and the second keep cascoded tails; the third stage's tail lost its cascode, because with it the tail had no headroom at 1.62 V and ss_cold and the stage's levels followed vdd. The output is an NMOS common-source inverter whose pull-up is a copy of the bias current, so its trip point is an NMOS Vgs rather than a share of vdd, followed by a low-threshold inverter and a driver, because the copied pull-up alone rose too slowly through the next gate's vdd/2 (delay shift +425 ps at ff_hot in the first rework). With no bias a leak holds fire low; it is switched off by a copy of the bias current, because an always-on leak held fire at 0.7 to 1.3 V once biased. The comp benches now bias the comparator through four of the ramp's 10/10 mirror units and cascodes at the loop current, as the channel does; they had used a 6/4 unit at about two thirds of that current.
 
 Comparator speed and offset
-   The offset sigma is 1.47 mV over 30 seeds at tt (comp_offset). The delay from the crossing to fire at tap 66 is 2.73 ns at tt, 4.47 ns at ss_hot, 2.58 ns at ss_cold, 2.42 ns at ff_hot and 1.31 ns at ff_cold, and spreads 0.2 to 0.38 ns over taps 2, 66 and 113 (comp bench). The 2 ns budget is missed at all but ff_cold. The delay is common to every code, so it moves d(0) and not the gain.
+   The offset sigma is 1.47 mV over 30 seeds at tt (comp_offset). The delay from the crossing to fire at tap 66 is 2.73 ns at tt, 4.47 ns at ss_hot, 2.58 ns at ss_cold, 2.42 ns at ff_hot and 1.31 ns at ff_cold, and spreads 0.2 to 0.38 ns over taps 2, 66 and 113 (comp bench). The 2 ns budget is missed at all but ff_cold. The delay is common to every code, so it moves d(0) and not the gain. These are schematic figures with xrb at 200 kOhm; the drawn cell is slower (see Drawn comparator).
 
 Comparator input loads the ramp
    The ramp-side input adds 174 to 225 fF to the ramp node over the corners, and falls by 12 to 17 fF from 1.62 to 1.98 V (comp_supply), because the first pair runs in weak inversion with its wells on vdd, where its input capacitance is mostly gate to well and shrinks as the body bias grows. That change raises the ramp's slope by about 0.65%, about -0.34 ns of the channel's supply shift at code 64, and it is the largest part left. Two wells held at a level that follows vth kept the change within 5 fF except at ss_hot (+11 fF), but raised the capacitance to 226 to 326 fF and the bow to 0.88 LSB at ff_hot; the ramp-side well on the tail gave 101 fF at tt but 219 to 292 fF and up to +16 fF at the hot corners (plain runs of comp_supply). The wells stay on vdd. Open.
+
+   With every run starting settled, the supply bench reads 0.55 ns at tt, 0.75 ns at ss_hot and ss_cold, 0.40 ns at ff_hot and 0.32 ns at ff_cold (signoff sim runs, extracted ramp and comparator), and the slope's part is -0.37 to -0.52 ns of it (a slope 0.69 to 1.04% steeper at 1.98 V). A first pair of half the width (W = 50 um) halves the ramp-side capacitance and its change (114 fF, -7.0 to -7.9 fF, comp_supply at tt, ss_hot and ss_cold, schematic), which from those parts would bring the shift to about 0.36 ns at tt and 0.51 to 0.52 ns at ss_hot and ss_cold, at the cost of a comparator offset sigma about 1.4 times larger. It also takes 86 fF off the ramp node, so Cr and both layouts would have to change with it. It has not been built.
 
 Comparator input current bows the threshold
    The vth-side input draws C*dV/dt through the string's Thevenin resistance near the crossing. A 25 fF MIM capacitor from vth to the first stage's ramp-side output returns part of it, leaving 0.06 to 0.65 LSB of bow at mid-scale behind 7.5 kOhm (comp bench, vth_bow_lsb), against a target of 0.2 LSB. The new string's Thevenin resistance at code 64 is 2.6 to 4.2 kOhm (dac bench), so the bow in the channel is about half of that. Open.
@@ -177,7 +181,68 @@ Settled-state table misses process at the other supply
    The supply bench moves vdd inside its deck, and the settled-state table picked its row by supply and temperature only. At ss_hot, for example, the 1.98 V run started from the ff_hot row, so the loop started 0.6 to 1.7% off and the ss and ff supply figures (2.2 to 16 ns) were not valid. The table also came from a settle run with ideal phases (a 3 ns gap against the channel's 1.1 to 1.8 ns) and a 1 ns step, and channel runs at a finer step started 0.12 to 0.23% off (func, tt and ff_cold, 0.25 ns step). The table now has a row for each process at each supply and temperature end that a bench visits, made with the channel's clock generator and solver settings (see Starting state).
 
 Channel loop settles away from the settle bench
-   With the table made as described under Starting state, func still started 0.48% (tt) and 0.67% (ss_cold) off, and only 0.04% at ff_hot: the channel's first period sits 1.8 to 4.0 mV above the settle bench's mean x, rises for a few periods, and is still 0.4 to 3.3 mV above it at the end of the run (func, extracted ramp). The sawtooth's shape matches the settle bench's within a few millivolts, and the same run with the schematic ramp gives the same 0.48%, so neither the starting x nor the drawn ramp is the cause. What differs is the rest of the channel around the loop (the DAC on vref, the logic and the comparator on the real threshold), and which part moves the loop is still open. Until it is found every whole-channel figure is taken while x still moves by up to about 0.5%, and the settle_error rows say so.
+   With x taken back to the falling clock edge along its own slope and the other loop nodes read at that edge, func still started 0.48% (tt) and 0.67% (ss_cold) off, and the x mean moved by up to 0.5% over the run. The saved waveforms of the first period showed why. In the settle run, c2's charge sharing pulls x down by about 80 mV 1.5 ns after the edge, and that step kicks the OTA's first-stage output o1 down by 15 mV before it recovers. The channel started with x already shared, so o1 missed the kick and rose instead, and the Miller capacitor held the difference on vgp (4 mV low at tt over the first period), which the loop then took microseconds to remove. The settle bench at codes 0 and 111 gave the same x mean as at code 16 (0.53721 V at tt), so the DAC, the logic and the code played no part. Every loop node is now read at one moment after the sharing, and the channel's first edge is brought forward to match (see Starting state).
+
+Code 0 right after code 111
+   After a code-111 period the comparator has 6 to 9 ns between fire and the next ramp start, and the threshold only steps down from tap 113 to tap 2 some 3.5 ns after fire (fire, the ramp latch, run's 1.4 ns hold delay, register B, the decoders). The table gives the delay of code 0 in that period less its delay in the other code-0 periods, from plain runs of the channel at codes 0, 111 and 0 (extracted ramp, 0.8 us each, build/work runs), and from func:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Comparator
+        - Change
+        - tt
+        - ss_hot
+        - ss_cold
+        - ff_hot
+        - ff_cold
+      * - schematic, xrb 200 kOhm
+        - none
+        -
+        -
+        -
+        - -0.74 ns
+        -
+      * - schematic, xrb 60 kOhm
+        - pull-up gate recovers in 3 ns, not 10 ns
+        -
+        -
+        -
+        - +0.03 ns
+        -
+      * - drawn, xrb 200 kOhm (kept)
+        - none
+        - -0.29 ns
+        -
+        - +0.35 ns
+        - -0.26 ns
+        -
+      * - drawn, xrb 60 kOhm
+        - as above
+        - +0.02 ns
+        - +2.2 ns (func)
+        - +0.52 ns
+        - +0.56 ns
+        - +1.85 ns (func, against code-0 periods that fire at the start, see below)
+      * - drawn, xrb 60 kOhm
+        - run falls in a gate delay (test copy of the clock generator)
+        -
+        -
+        - +0.07 ns
+        - +0.28 ns
+        -
+      * - drawn, xrb 200 kOhm, xcb 12.5 fF
+        - run falls in a gate delay (test copy)
+        - -0.22 ns
+        - +0.32 ns
+        - -0.03 ns
+        - +0.09 ns
+        - +0.04 ns
+
+   Two memories pull opposite ways. xcb couples the third stage's fall onto the pull-up gate g, whose resting level follows that stage's resting level and so how far vth sits above the ramp; with 200 kOhm g is still about 110 mV low 11 ns after code 111's fire, and code 0 fires early. The drawn comparator is 0.6 to 1.1 ns slower than its schematic, so code 111 fires later and the stages are still recovering from the 0.47 V overdrive when the ramp starts, and code 0 fires late, most at ss_hot, where the drawn cell takes 6 ns. xrb at 60 kOhm removed the first memory, but it slowed the drawn cell by 0.4 to 0.6 ns at the hot corners and put temp_drift at 16.1 ps/C (tt) and 16.5 ps/C (ss_cold) against 15, where 200 kOhm gives 13.5 and 14.1 ps/C (drift bench), so xrb stays at 200 kOhm. Loading B sooner helps, but needs a fast copy of the ramp latch as a logic input of its own, because run's delay is the hold margin of the flip-flop that samples it. reset_memory stays open. A comparator that is held in one state while the ramp is reset, and released with it, would start every period alike, and is the next step.
+
+Code 0 fires at the ramp's start at ff_cold
+   The output stage trips 0.2 to 0.3 V above the third stage's balance, so its input-referred trip sits a few millivolts on the fired side, and in the drawn cell at ff_cold it reaches about 8 mV. Code 0 rests only 7.9 mV below its tap (8.3 mV, with the ramp held at 0.4 mV), so at ff_cold fire is already high when the ramp starts and code 0 comes out 0.69 ns after the clock instead of about 3.1 ns (func and plain channel runs, drawn comparator). Codes from 1 up rest 12 mV or more below their taps and are not affected. A pull-down of twice the width (W = 6 um) put code 0 back at 3.7 ns but slowed the comparator by 0.7 to 0.8 ns at tt and ss_hot, which temp_drift cannot afford (plain channel runs, drawn cell with the device edited). Open.
 
 Loop current moved with supply
    The supply shift at code 64 (0.93 ns at tt from 1.62 to 1.98 V, 0.25 ns step) was taken apart by the supply bench's parts: the ramp's slope rose 1.75% (-0.91 ns), its start moved -1.4 mV (+0.25 ns), and the comparator (-0.16 ns), clk to rst_g (-0.08 ns) and vth (-0.03 ns) made the rest. A settle run with current probes in the ramp cell split the slope's change into the loop current (+0.83%), the mirror's output against its reference in the slope window (+0.09%) and the ramp node's capacitance with the comparator on it (-0.60%, none without it). The loop current moved because each Csc trails x by Csc*dx/dt*Ron when it leaves x, and Ron of the W = 1 um x-side switch falls with supply (1 to 3 kOhm). The x-side switches are now W = 5 um, which balances the remaining lag against the emptying switch's channel charge: the loop current moves -0.06% (tt), +0.06% (ss_cold) and -0.11% (ff_hot) from 1.62 to 1.98 V, against +0.83%, +1.51% and about +0.8% with W = 1 um (settle runs with probes; W = 3, 4 and 6 um gave +0.13, +0.02 and -0.12% at tt).
@@ -222,7 +287,54 @@ Mismatch
      - 0.376 ns
      - 0.4 ns
 
-The OTA's offset and Csc's mismatch reach the ramp only through the loop, which settles in about 1 us, while the whole-channel mismatch bench starts every sample from the nominal settled loop and measures its third and fourth periods. ``make mismatch-long`` runs one sample (seed 7, tt, schematic ramp) for 3.47 us at code 96: its delay moved from 77.40 ns over its third and fourth periods to 78.66 ns over its last two, 1.26 ns, and its settling error read 1.04%. Part of that is the loop's slow response to the sample's mismatch and part is the channel's loop settling away from the settle bench even without mismatch (see Design failures), so delay_sigma from the mismatch bench is not a valid figure until both are solved.
+The OTA's offset and Csc's mismatch reach the ramp only through the loop, which settles over microseconds, while the whole-channel mismatch bench starts every sample from the nominal settled loop and measures its third and fourth periods. ``make mismatch-long`` runs one sample (seed 7, tt, schematic ramp and comparator) for 3.47 us at code 96 from the table made as described under Starting state: its delay moved from 78.65 ns over its third and fourth periods to 79.01 ns over its last two, 0.36 ns, and x's mean moved 0.31% (892 s of simulation). The settling-error row of each 0.47 us mismatch run compares only two periods and reads 0.003 to 0.044% on the first three samples (signoff sim, tt), so it does not show this. delay_sigma from the mismatch bench therefore leaves out most of the OTA's and the capacitors' parts, which the split above puts at 0.11 and 0.02 ns; added in quadrature they would raise 0.36 ns by about 0.02 ns.
+
+Drawn comparator
+----------------
+
+The comparator is drawn with Magic by layout/nepramp_comp.tcl. The first pair is four 25 um fingers a side in one row, ordered AABBBBAA so that both drains see the same diffusion, with dummy islands at both ends, and its load resistors sit beside it as dummy, A, B, dummy strips. Stage 2's pair is ABBA with dummies. Every tail and cascode is drawn as 8 um fingers in one row, and xrb as eight series strips. signoff/comp.toml passes DRC and LVS, takes 9208 um2, and holds the comparator's supply current to the architecture's 150 uA (123 to 141 uA over the corners, extracted).
+
+The layout adds 15.1 fF to ramp, 16.8 fF to vth, 22.3 and 22.8 fF to d1a and d1b, and 2.2 fF to fire (extracted netlist). Most of it sits on the high-resistance stage outputs, so the drawn comparator is 0.6 to 1.1 ns slower than its schematic (comp bench, every corner). The fingers also carry less current than the single devices that the schematic gives: at tt the drawn cell draws 133 uA against 146.5 uA, because three 2 um fingers of xmn1 carry about 14% less than one 6 um device in the kit's width bins. The schematic alone draws 153.8 and 156.2 uA at ss_hot and ss_cold. The drawn comparator gives (comp bench, signoff run of signoff/comp.toml):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Delay at tap 66
+     - Spread over taps 2, 66, 113
+     - vth bow
+     - Ramp-side input
+     - Supply current
+   * - tt
+     - 3.46 ns
+     - 0.23 ns
+     - 0.47 LSB
+     - 204 fF
+     - 130 uA
+   * - ss_hot
+     - 5.39 ns
+     - 0.28 ns
+     - 0.62 LSB
+     - 230 fF
+     - 141 uA
+   * - ss_cold
+     - 3.47 ns
+     - 0.32 ns
+     - 0.16 LSB
+     - 208 fF
+     - 136 uA
+   * - ff_hot
+     - 3.24 ns
+     - 0.36 ns
+     - 0.71 LSB
+     - 203 fF
+     - 125 uA
+   * - ff_cold
+     - 1.77 ns
+     - 0.75 ns
+     - 0.34 LSB
+     - 185 fF
+     - 123 uA
 
 Crossed corners
 ---------------

@@ -161,7 +161,7 @@ The third reading took the first cut's corner runs case by case. Each case below
    * - Settled state
      - The settled-state table had no row for the ss and ff processes at the other supply, and was made with another step and ideal phases, so runs started up to 1.7% off
      - Serious
-     - A row for each process at each supply and temperature that the benches visit, picked by the process, made with the channel's own clock generator, DAC and solver settings
+     - A row for each process at each supply and temperature that the benches visit, picked by the process, made with the channel's own clock generator, DAC and solver settings; every loop node read at one moment after c2's charge sharing, with the channel's first clock edge brought forward to match
      - A settle_error row in every whole-channel bench, 0.05% at most
    * - Threshold settling
      - vth took up to 8.7 ns after the step from code 111 to code 0, so code 0 after code 111 moved 4.3 LSB at ss_hot
@@ -206,7 +206,7 @@ The changes above (wider current-source switches, the reset switch's dummy, the 
    * - Register B's load time against the DAC's settling
      - If B loaded at a clock edge, the step from code 111 to code 0 would land after tap 2 is crossed
      - Serious, unless B loads at the ramp's end
-     - B already loads on the fall of (clk OR run), after the ramp ends; the window is then 9 to 10 ns against 4 ns
+     - B already loads on the fall of (clk OR run), after the ramp ends. With the drawn comparator code 111 fires later and the threshold steps about 3.5 ns after fire, so about 3 ns are left; code 0 after code 111 fires up to 0.56 ns late at ss_cold and ff_hot, and reset_memory is open (design notes, code 0 right after code 111)
      - reset_memory (code 0 right after code 111) in func at every corner
    * - Ramp start with the dummy
      - A 5 um dummy started the ramp at +2.7 mV, leaving 5.5 mV (3.7 sigma of the comparator's offset) below tap 2 at the lowest vref

@@ -43,7 +43,7 @@ set r3_l 43.0
 set rc_w 0.35
 set rc_l 20.0
 set rb_w 0.35
-set rb_l 62.0
+set rb_l 207.0
 set cap_bias 15.0
 set cap_cancel 3.5
 set cap_boost 5.0
@@ -53,8 +53,8 @@ set pair1_finger 25.0
 set pair2_finger 8.0
 set tail_finger 8.0
 set mirror_cascode_finger 10.0
-# Each strip of xrb brings its own end resistance, so the four strips read about 5% above one strip.
-set rb_segments 4
+# Each strip of xrb brings its own end resistance, so the eight strips read about 3% above one strip.
+set rb_segments 8
 
 # Every wide device is drawn as parallel fingers, so each split must add up to the schematic width.
 foreach {name width finger count} [list \
@@ -703,8 +703,7 @@ for {set index 0} {$index < $rb_segments} {incr index} {
     }
 }
 set last rb_[expr {$rb_segments - 1}]
-# rc keeps the place of a row of eight strips, where the vbp and vbpc drops meet its heads
-set x_rc [expr {60.0 + 8 * $pitch + 0.6}]
+set x_rc [expr {60.0 + $rb_segments * $pitch + 0.6}]
 resistor rc $x_rc [expr {$y_bias_res - $rc_l + 0.16 - 2 * $head}] $rc_w $rc_l
 
 # vbo, vbp and vbpc down to the resistor heads
