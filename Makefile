@@ -4,6 +4,8 @@ PYTHON ?= python3
 BUILD := build
 LIB_TT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIG := signoff/nepramp.toml
+# every configuration, the channel first
+CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup tables ctrl ic test signoff demo clean ci restart convergence crossed sigma-split pictures mismatch-long
 
@@ -57,8 +59,7 @@ test:
 
 # sign-off of every configuration
 signoff: all
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
+	for config in $(CONFIGS); do \
 	  signoff run $$config || exit 1; \
 	done
 
@@ -70,14 +71,20 @@ clean:
 	rm -rf $(BUILD)
 
 # everything that CI runs
+# The configurations are signed off side by side, because the channel's dnl run alone sets CI's length.
 ci: setup
 	$(MAKE) clean
 	$(MAKE) -j4 all
 	$(MAKE) test
-	status=0; \
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || status=1; \
+	status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "ci: signoff run $$config, log in $(BUILD)/signoff-$$name.log"; \
+	  signoff run $$config > $(BUILD)/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  cat $(BUILD)/signoff-$$(basename $$config .toml).log; \
 	done; \
 	$(PYTHON) flow/ci_report.py || status=1; \
 	exit $$status

@@ -61,7 +61,7 @@ Starting state
 
 The simulator's operating point of the channel is the loop's zero-current state, so every whole-channel run starts from initial conditions. ``make ic`` (sizing/make_ic.py) settles the current source for 8 us at every process, supply and temperature that a bench visits (the five corners, and each process at the other supply and temperature ends, 13 rows), picks the row by the process, vdd and temperature, and writes the loop's nodes into build/ic/nepramp_ic.spice. The settle bench runs the channel's own clock generator, comparator, ramp and current source (schematics), with the reference and the threshold at the levels that the DAC sets at code 16, which a short operating-point run of the DAC (benches/dac_load.sp) finds first at the same corner. The DAC itself is left out of the settle run, because its decoders made that run take over 10 minutes. The process is read from the kit's oxide-thickness parameter, which differs between ff, tt and ss.
 
-A channel starts with its clock low, ph2 high and c2 on x. The settle bench reads every loop node, c2 included, at one moment in that state: 12 ns after ph2 rises, once c2 has shared its charge with x. The table also gives the time from the settle run's falling clock edge to that moment (clock_lead, 13.7 ns at tt), and the channel's first rising edge comes that much earlier than half a period, so its first period runs exactly as the settle run's did. With this start func's settling error is 0.010 to 0.020% (tt, ss_cold, ff_hot, extracted ramp and comparator, plain signoff sim runs), and the x mean moved 0.006% over 1 us at code 16 (tt).
+A channel starts with its clock low, ph2 high and c2 on x. The settle bench reads every loop node, c2 included, at one moment in that state: 12 ns after ph2 rises, once c2 has shared its charge with x. The table also gives the time from the settle run's falling clock edge to that moment (clock_lead, 13.7 ns at tt), and the channel's first rising edge comes that much earlier than half a period, so its first period runs exactly as the settle run's did. With this start every whole-channel bench's settling error is at most 0.024% at every corner in CI (extracted ramp and comparator), except in 4 of the 30 mismatch samples, whose own mismatch moves their loop (see Mismatch), and a plain run at code 16 moved x's mean by 0.006% over 1 us (tt).
 
 The same file sets the control logic's flip-flops to the state that they reach once reset has been released and bias_ok has been qualified for 16 periods (arm high, code registers at 0), through the storage nodes of the kit's flip-flops. rst_n then stays high, and a run needs no reset and no 16 qualifying periods, which had cost 1.9 us of every run. The first two periods are not measured, because the first ramp after a long idle fired 0.1 ns later than the next one (func, tt). The startup bench checks bias_ok's timing from zero bias at every corner. ``make restart``, which runs the whole channel from zero bias through reset and the qualification, was last run on the first cut's circuit and has not been run on this one.
 
@@ -70,7 +70,7 @@ Each whole-channel bench prints its settling error (the change of x's mean betwe
 Simulation cost
 ---------------
 
-A run of ``.ci/run`` on a clean clone took 57.5 minutes on 8 cores (374 CPU minutes), about 7 of them in ``make all`` (mostly the 13 settle runs, 190 to 210 CPU s each) and the rest in the sign-off runs. Two longer runs outside CI shared the machine for part of it, and the dnl and power benches also ran at four corners that their project rows did not need until they were stopped, so a run with those rows limited to tt should be a few minutes shorter. Each bench's wall time, with about eight runs sharing the machine (flow/ci_report.py):
+A run of ``.ci/run`` on a clean clone took 63 minutes on 8 cores, with ``make restart`` sharing the machine throughout: 8 minutes in ``make all`` (mostly the 13 settle runs, about 200 CPU s each), 2.5 minutes for the comparator's configuration, 53 minutes for the channel's and a few seconds for the ramp cell's. Each bench's wall time, with about eight runs sharing the machine (flow/ci_report.py):
 
 .. list-table::
    :header-rows: 1
@@ -81,42 +81,42 @@ A run of ``.ci/run`` on a clean clone took 57.5 minutes on 8 cores (374 CPU minu
      - Longest s
      - Simulated us a run
    * - dnl
-     - 1 at tt (four more stopped)
-     - 2507
-     - 2507
+     - 1 at tt
+     - 2637
+     - 2637
      - 11.47
    * - func
      - 5
-     - 1716
-     - 393
+     - 1918
+     - 426
      - 1.47
    * - gain
      - 5
-     - 1213
+     - 1314
      - 294
      - 0.97
    * - mismatch
      - 30
-     - 4128
-     - 154
+     - 4465
+     - 158
      - 0.47
    * - drift, supply
-     - 5 and 5
-     - 1152, 1137
-     - 256, 262
+     - 3 and 5
+     - 770, 1239
+     - 268, 269
      - 2 x 0.47
    * - power
-     - 1 at tt (four more stopped)
-     - 287
-     - 287
+     - 1 at tt
+     - 290
+     - 290
      - 1.27
    * - clkgen, dac, comp, loop, startup
      - 25
-     - 3875
-     - 414
+     - 4353
+     - 419
      - block benches
 
-The channel costs about 230 wall seconds a simulated microsecond with eight runs sharing the machine, so dnl's single run of 11.47 us sets the length of CI. The run measures from each run's third period, against its 31st before the logic started armed; without that the mismatch bench alone would take about as long as the whole run does now.
+The channel costs about 230 wall seconds a simulated microsecond with eight runs sharing the machine, so dnl's single run of 11.47 us sets the length of CI. Sign-off starts the runs in the order of the specification's rows, so dnl waited 4.6 minutes for func and gain to free a core, and the clock generator's planted fault took another 4 minutes after the last bench. ``make ci`` therefore runs the three configurations side by side, which takes the comparator's 2.5 minutes off the total; that change was made after the run above and has not been timed in a whole CI run. Starting all 13 settle runs of ``make ic`` at once instead of eight took 6.4 minutes, with each run needing 227 CPU s instead of about 200, so it saved little and was not kept. The runs measure from each run's third period, against its 31st before the logic started armed; without that the mismatch bench alone would take about as long as the whole run does now.
 
 Design failures
 ---------------
@@ -287,7 +287,7 @@ Mismatch
      - 0.376 ns
      - 0.4 ns
 
-The OTA's offset and Csc's mismatch reach the ramp only through the loop, which settles over microseconds, while the whole-channel mismatch bench starts every sample from the nominal settled loop and measures its third and fourth periods. ``make mismatch-long`` runs one sample (seed 7, tt, schematic ramp and comparator) for 3.47 us at code 96 from the table made as described under Starting state: its delay moved from 78.65 ns over its third and fourth periods to 79.01 ns over its last two, 0.36 ns, and x's mean moved 0.31% (892 s of simulation). The settling-error row of each 0.47 us mismatch run compares only two periods and reads 0.003 to 0.044% on the first three samples (signoff sim, tt), so it does not show this. delay_sigma from the mismatch bench therefore leaves out most of the OTA's and the capacitors' parts, which the split above puts at 0.11 and 0.02 ns; added in quadrature they would raise 0.36 ns by about 0.02 ns.
+The OTA's offset and Csc's mismatch reach the ramp only through the loop, which settles over microseconds, while the whole-channel mismatch bench starts every sample from the nominal settled loop and measures its third and fourth periods. ``make mismatch-long`` runs one sample (seed 7, tt, schematic ramp and comparator) for 3.47 us at code 96 from the table made as described under Starting state: its delay moved from 78.65 ns over its third and fourth periods to 79.01 ns over its last two, 0.36 ns, and x's mean moved 0.31% (892 s of simulation). The settling-error row of each 0.47 us mismatch run compares only two periods and reads 0.003 to 0.044% on the first three samples (signoff sim, tt), so it does not show this. delay_sigma from the mismatch bench therefore leaves out most of the OTA's and the capacitors' parts, which the split above puts at 0.11 and 0.02 ns; added in quadrature they would raise the CI figure of 0.56 ns by about 0.01 ns. That figure, with the drawn comparator, is well above the split's 0.38 ns and the 0.35 ns that the mismatch bench gave with the schematic comparator; the drawn cell's part has not been split out.
 
 Drawn comparator
 ----------------
@@ -344,4 +344,4 @@ Crossed corners
 Zero bias and a stopped clock
 -----------------------------
 
-The run below was made on the first cut's circuit and has not been repeated since the changes in these notes. ``make restart`` runs the channel at tt from every node at zero, with a 1 us supply ramp, code 64, and the clock stopped from 12.02 to 22.02 us, for 40 us (schematic, 2970 s of CPU). bias_ok rose at 8.3 us and the first output edge came at 10.21 us, within 0.11 ns of the settled 55.43 ns. bias_ok fell 1.4 us after the clock stopped, no output edge came during the stop, and the first output edge after the restart came 15.29 us (153 periods) later. The run counted no false edge (a delay more than 2 ns from the settled one) and no pulse narrower than 5 ns. A first run of 36 us ended before the output came back, so the run was lengthened.
+``make restart`` runs the channel at tt from every node at zero, with a 1 us supply ramp, code 64, reset released at 1.2 us, and the clock stopped from 12.02 to 22.02 us, for 40 us (schematic blocks, 6342 s of simulation with CI sharing the machine). bias_ok rose at 8.33 us, and the first output edge of the settled delay (53.96 ns) came at 10.20 us. bias_ok fell at 13.39 us, 1.4 us into the stop, and out rose as it fell and stayed high through the stop. After the restart out came about 1 ns after each of the first three clock edges, before arm fell, and the first edge of the settled delay came at 37.5 us, 15.48 us after the restart. One more pulse came at 0.5 us, during the supply ramp and before reset was released. The run counted these 4 false edges (a delay more than 2 ns from the settled one) and no pulse narrower than 5 ns. The first cut's circuit had given no false edge in the same run. The comparator's output while its bias decays, between the biased state and the zero-bias state that comp_at_rest checks, is the suspect, and it has not been shown, because fire and arm were not saved. Open.

@@ -217,6 +217,6 @@ The changes above (wider current-source switches, the reset switch's dummy, the 
      - The loop's response to the OTA's offset and to Csc's mismatch settles with the loop's time constant of about 1 us, so a sample measured at its third period shows only part of it and delay sigma reads low
      - Serious
      - Not fixed: delay_sigma from the mismatch bench is listed as not valid until each sample starts settled; the block split gives the OTA's and the capacitors' parts (0.11 and 0.02 ns) from settled block runs
-     - ``make sigma-split``, and ``make mismatch-long``, where one sample moved 1.26 ns from its third period to its last (design notes, mismatch)
+     - ``make sigma-split``, and ``make mismatch-long``, where one sample moved 0.36 ns from its third period to its last once runs started settled (design notes, mismatch)
 
 The reviewer found nothing in the wider x-side switches (lag at most 1.1 mV, and the remaining supply term inside 0.2%) or in the DAC apart from B's timing (string, unit mismatch, off-switch leakage at ff_hot and decoder glitches, which come only while the ramp is reset).
