@@ -12,7 +12,7 @@ The whole channel is built as hand-written ngspice subcircuits of kit devices, w
         │      ┌───────── isrc + ota ─────────┐        ┌┴──────────┐
         └─────▶│ OTA(-)    Csc, Csc ─ ph1/ph2  │        │ dac       │
    ph1,ph2 ───▶│ x ◀── mirror ref ─ Cf         │        │ 128 x R   │
-               │ start-up, bias_ok ──────────────┐     │ tap tree  │◀── sel, selb
+               │ start-up, bias_ok ──────────────┐     │ row, col  │◀── sel, selb
                └──────┬────────────────────────┘ │     └────┬──────┘
                  vgp, vgc                          │          │ vth
                ┌──────┴───── ramp ─────────┐      │          ▼
