@@ -70,7 +70,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone (63 minutes 
 
 The project's own rows add these figures from the same run. Met: every settling-error row except the mismatch samples' (at most 0.024% elsewhere), non-overlap gap 1.08 to 1.57 ns (1.0 to 2.0 ns allowed), clk-to-rst_g and fire-to-out shifts at most 0.085 and 0.108 ns (0.15 ns allowed), run's hold margin at least 1.36 ns, no output edge in a forced period, vth settling after the 111-to-0 step 1.9 to 3.7 ns (4 ns allowed), tap error at most 0.0035 LSB, the comparator at rest at most 0.3 mV, the start-up path's leak, every whole-channel bench's edge count (one edge in every period, at every corner and in every mismatch sample), and the supply shift's parts adding up within 0.004 ns. Missed: code 0 right after code 111 moves 0.05 to 1.76 LSB against 0.1 LSB (reset_memory), so the spread of one code's delays is 0.14 to 1.79 LSB against 0.1 LSB (repeat_spread), and 4 of the 30 mismatch samples settle by more than 0.05% (up to 0.093%).
 
-The ramp cell (signoff/ramp.toml) passes DRC and LVS, takes 5170 um2, and its reset time constant Ron*Cr is 0.07 to 0.24 ns against 1 ns. The comparator cell (signoff/comp.toml) passes DRC and LVS, takes 9208 um2, and draws 123 to 141 uA against the 150 uA of its budget. Both configurations end in SIGNOFF PASS. The crossed corners (`make crossed`, schematic blocks) met every block row. From zero bias at tt (`make restart`, schematic blocks), the first output edge came at 10.2 us, but out rose as bias_ok fell during the clock stop and came 1 ns after each of the first three clock edges after it, and one pulse came during the supply ramp before reset was released (design notes, zero bias and a stopped clock).
+The ramp cell (signoff/ramp.toml) passes DRC and LVS, takes 5170 um2, and its reset time constant Ron*Cr is 0.07 to 0.24 ns against 1 ns. The comparator cell (signoff/comp.toml) passes DRC and LVS, takes 9208 um2, and draws 123 to 141 uA against the 150 uA of its budget. Both configurations end in SIGNOFF PASS. The crossed corners (`make crossed`, schematic blocks) met every block row. From zero bias at tt (`make restart`, schematic blocks), the first output edge came at 10.2 us, but out rose as bias_ok fell during the clock stop and came 1 ns after each of the first three clock edges after it, and one pulse came during the supply ramp before reset was released: with the bias decaying, the comparator's output reads above threshold before its zero-bias leak takes over (design notes, zero bias and a stopped clock).
 
 ## Using it
 
