@@ -344,4 +344,4 @@ Crossed corners
 Zero bias and a stopped clock
 -----------------------------
 
-``make restart`` runs the channel at tt from every node at zero, with a 1 us supply ramp, code 64, reset released at 1.2 us, and the clock stopped from 12.02 to 22.02 us, for 40 us (schematic blocks, 6342 s of simulation with CI sharing the machine). bias_ok rose at 8.33 us, and the first output edge of the settled delay (53.96 ns) came at 10.20 us. bias_ok fell at 13.39 us, 1.4 us into the stop, and out rose as it fell and stayed high through the stop. After the restart out came about 1 ns after each of the first three clock edges, before arm fell, and the first edge of the settled delay came at 37.5 us, 15.48 us after the restart. One more pulse came at 0.5 us, during the supply ramp and before reset was released. The run counted these 4 false edges (a delay more than 2 ns from the settled one) and no pulse narrower than 5 ns. The first cut's circuit had given no false edge in the same run. A shorter run shows the cause (plain run at tt from the settled start, code 64, clock stopped at 0.32 us, extracted ramp and comparator, build/work). With the clock stopped the loop current decays over microseconds (vgp rises from 0.477 to 0.584 V by 2.5 us). The third stage's resting level falls with its current (d3a from 1.17 to 0.58 V), while the pull-up's copy of the bias falls more slowly, so u rises and fire goes high at 2.07 us, 0.4 us after bias_ok falls, with the ramp held at zero and vth at tap 66. The leak that holds fire low is switched on only once the bias is nearly gone (nb still 0.65 V, k at 0.02 V). When the clock restarts, arm is still high until bias_ok's synchroniser and the settle counter have seen it low, so each of those edges clears out and fire sets it again at once. Gating the ramp latch's set with bias_ok, or switching the leak on at a larger share of the bias, would remove these edges; neither is built. Open.
+``make restart`` runs the channel at tt from every node at zero, with a 1 us supply ramp, code 64, reset released at 1.2 us, and the clock stopped from 12.02 to 22.02 us, for 40 us (schematic blocks, 6342 s of simulation with CI sharing the machine). bias_ok rose at 8.33 us, and the first output edge of the settled delay (53.96 ns) came at 10.20 us. bias_ok fell at 13.39 us, 1.4 us into the stop, and out rose as it fell and stayed high through the stop. After the restart out came about 1 ns after each of the first three clock edges, before arm fell, and the first edge of the settled delay came at 37.5 us, 15.48 us after the restart. One more pulse came at 0.5 us, during the supply ramp and before reset was released. The run counted these 4 false edges (a delay more than 2 ns from the settled one) and no pulse narrower than 5 ns. The first cut's circuit had given no false edge in the same run. A shorter run shows the cause (plain run at tt from the settled start, code 64, clock stopped at 0.32 us, extracted ramp and comparator, build/work). With the clock stopped the loop current decays over microseconds (vgp rises from 0.477 to 0.584 V by 2.5 us). The third stage's resting level falls with its current (d3a from 1.17 to 0.58 V), so the output pull-down, whose gate is d3a, loses its drive before the copied pull-up does, u rises and fire goes high at 2.07 us, 0.4 us after bias_ok falls, with the ramp held at zero and vth at tap 66. The leak that holds fire low is switched on only once the bias is nearly gone (nb still 0.65 V, k at 0.02 V). When the clock restarts, arm is still high until bias_ok's synchroniser and the settle counter have seen it low, so each of those edges clears out and fire sets it again at once. Gating the ramp latch's set with bias_ok, or switching the leak on at a larger share of the bias, would remove these edges; neither is built. Open.
