@@ -116,7 +116,7 @@ A run of ``.ci/run`` on a clean clone took 63 minutes on 8 cores, with ``make re
      - 419
      - block benches
 
-The channel costs about 230 wall seconds a simulated microsecond with eight runs sharing the machine, so dnl's single run of 11.47 us sets the length of CI. Sign-off starts the runs in the order of the specification's rows, so dnl waited 4.6 minutes for func and gain to free a core, and the clock generator's planted fault took another 4 minutes after the last bench. ``make ci`` therefore runs the three configurations side by side. A second clean-clone run with that change, on an otherwise idle machine, still took about 63 minutes: ``make all`` took 9.5 minutes, dnl started 14.5 minutes in and ran 44 minutes, and the planted fault took 4 more. CI stays over its 60 minutes until dnl's codes are split over two runs. Starting all 13 settle runs of ``make ic`` at once instead of eight took 6.4 minutes, with each run needing 227 CPU s instead of about 200, so it saved little and was not kept. The runs measure from each run's third period, against its 31st before the logic started armed; without that the mismatch bench alone would take about as long as the whole run does now.
+The channel costs about 230 wall seconds a simulated microsecond with eight runs sharing the machine, so dnl's single run of 11.47 us sets the length of CI. Sign-off starts the runs in the order of the specification's rows, so dnl waited 4.6 minutes for func and gain to free a core, and the clock generator's planted fault took another 4 minutes after the last bench. ``make ci`` therefore runs the three configurations side by side. A second clean-clone run with that change, on an otherwise idle machine, took 62 minutes and ended in the same verdicts: ``make all`` took 9.5 minutes, dnl started 14.5 minutes in and ran 44 minutes, and the planted fault took 4 more. CI stays over its 60 minutes until dnl's codes are split over two runs. Starting all 13 settle runs of ``make ic`` at once instead of eight took 6.4 minutes, with each run needing 227 CPU s instead of about 200, so it saved little and was not kept. The runs measure from each run's third period, against its 31st before the logic started armed; without that the mismatch bench alone would take about as long as the whole run does now.
 
 Design failures
 ---------------
