@@ -7,7 +7,7 @@ CONFIG := signoff/nepramp.toml
 # every configuration, the channel first
 CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables ctrl ic test signoff demo clean ci restart convergence crossed sigma-split pictures mismatch-long
+.PHONY: all setup tables ctrl ic test signoff demo clean ci restart convergence crossed sigma-split sigma-split-drawn pictures mismatch-long
 
 all: tables ctrl ic layout
 
@@ -72,6 +72,8 @@ clean:
 
 # everything that CI runs
 # The configurations are signed off side by side, because the channel's dnl run alone sets CI's length.
+# The drawn blocks' configurations run at a lower priority, so that they take the cores that the
+# channel's benches leave idle and do not hold back the start of its dnl run.
 ci: setup
 	$(MAKE) clean
 	$(MAKE) -j4 all
@@ -79,8 +81,9 @@ ci: setup
 	status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  echo "ci: signoff run $$config, log in $(BUILD)/signoff-$$name.log"; \
-	  signoff run $$config > $(BUILD)/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
+	  priority=10; [ "$$config" = "$(CONFIG)" ] && priority=0; \
+	  echo "ci: signoff run $$config at nice $$priority, log in $(BUILD)/signoff-$$name.log"; \
+	  nice -n $$priority signoff run $$config > $(BUILD)/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do \
@@ -105,6 +108,11 @@ crossed: setup
 sigma-split: setup
 	$(PYTHON) flow/sigma_split.py
 
+# the same split with the drawn ramp and comparator, from their extracted netlists
+sigma-split-drawn: setup layout
+	signoff extract $(CONFIG) nepramp_comp nepramp_ramp --to $(BUILD)/extracted --out $(BUILD)/extract
+	$(PYTHON) flow/sigma_split.py --drawn $(BUILD)/extracted --out $(BUILD)/sigma-drawn
+
 # pictures of the drawn cells for the docs (committed)
 pictures: layout
 	$(PYTHON_EXE) layout/picture.py $(BUILD)/layout/nepramp_ramp.gds doc/nepramp_ramp_layout.png
@@ -112,4 +120,4 @@ pictures: layout
 
 # one mismatch sample at code 96 for 3.5 us: how far the delay moves after the third period as the loop settles
 mismatch-long: setup ctrl ic
-	$(PYTHON) flow/longrun.py benches/mismatch_long.sp --corner tt --seed 7 --post $(PYTHON) benches/delays.py long
+	$(PYTHON) flow/longrun.py benches/mismatch.sp --corner tt --seed 7 --set mismatch_stop=3.47u --out build/long/mismatch-long --post $(PYTHON) benches/delays.py long

@@ -4,7 +4,7 @@ Nepramp channel gain from code 16 to code 96
 .include benches/chan_fixture.spice
 .include build/ic/nepramp_ic.spice
 
-* code 16, then 96 from the edge at 0.55 us
+* code 16 for two measured periods, then code 96 for two from the first edge after 0.425 us
 vcode0 code0_src 0 0
 vcode1 code1_src 0 0
 vcode2 code2_src 0 0
@@ -18,7 +18,7 @@ set num_threads=1
 alterparam tnow = $temp
 reset
 save v(clk) v(out) v(xchan.x) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-tran 0.1n 0.97u 0 $&max_step
+tran 0.1n 0.67u 0 $&max_step
 rusage totaltime
 set wr_singlescale
 set wr_vecnames

@@ -60,10 +60,7 @@ cwph2 ph2 0 10f
 
 * The run starts from the operating point of the averaged loop, with (1 - a/2)/(2 Csc f) at x,
 * and turns that resistor off after 1 ns, so that the switched loop starts near its settled state.
-.param csc = {sw_cap_mim_ca*pow(21.5 + sw_cap_mim_dw*1e6, 2)}
-.param cf = {sw_cap_mim_ca*pow(47.4 + sw_cap_mim_dw*1e6, 2)}
-.param share = {csc/(csc + cf)}
-.param gavg = {2*csc/(tclk*(1 - share/2))}
+.include benches/loop_average.spice
 vavg avg_on 0 pwl(0 1 1n 1 1.2n 0)
 bavg x 0 i = {gavg}*v(x)*v(avg_on)
 
@@ -96,6 +93,22 @@ meas tran ic_n3 find v(xota.n3) at=$&snap
 meas tran ic_n4 find v(xota.n4) at=$&snap
 meas tran ic_nc find v(xota.nc) at=$&snap
 meas tran ic_ks find v(xota.ks) at=$&snap
+
+* the same nodes at the averaged loop's operating point, where the run starts: the mismatch bench
+* adds each node's settled value less this one to its own sample's operating point
+let op_x = v(x)[0]
+let op_c2 = v(xisrc.c2)[0]
+let op_vgp = v(vgp)[0]
+let op_vgc = v(vgc)[0]
+let op_vbn = v(vbn)[0]
+let op_o1 = v(xota.o1)[0]
+let op_d2 = v(xota.d2)[0]
+let op_tail = v(xota.tail)[0]
+let op_n3 = v(xota.n3)[0]
+let op_n4 = v(xota.n4)[0]
+let op_nc = v(xota.nc)[0]
+let op_ks = v(xota.ks)[0]
+print op_x op_c2 op_vgp op_vgc op_vbn op_o1 op_d2 op_tail op_n3 op_n4 op_nc op_ks
 meas tran x_top max v(x) from=7u to=8u
 meas tran x_bottom min v(x) from=7u to=8u
 

@@ -56,12 +56,14 @@ A latch of the clock generator can jump to its other state inside one large acce
 
 No setting lost an edge in these runs. The second study used the circuit with the reworked clock generator and the earlier comparator, and its last row was run against the same reference. The whole-channel benches and the settle bench use KLU, a 0.5 ns maximum step and trtol = 3 (benches/chan_fixture.spice): within 0.05 LSB of the reference at both corners, for a quarter less time than trtol = 1. The 1 ns step at trtol = 1 saved only 9%.
 
+The clock generator's bench (clkgen.sp) uses a 20 ps maximum step for its edge paths. Against a reference at 5 ps (clkgen at tt, plain runs of that deck with each step, build/work/clkconv), every figure it prints was within 1.5 ps at 20 ps (230 CPU s against 684 s), within 11 ps at 50 ps (111 s), 29 ps at 100 ps and 44 ps at 200 ps. Its tightest rows leave about 40 ps (fire_to_out_shift, 0.108 ns against 0.15 ns in CI), so a coarser step would take a quarter of that margin to save two minutes of its planted fault's rerun, and the step stays at 20 ps.
+
 Starting state
 --------------
 
 The simulator's operating point of the channel is the loop's zero-current state, so every whole-channel run starts from initial conditions. ``make ic`` (sizing/make_ic.py) settles the current source for 8 us at every process, supply and temperature that a bench visits (the five corners, and each process at the other supply and temperature ends, 13 rows), picks the row by the process, vdd and temperature, and writes the loop's nodes into build/ic/nepramp_ic.spice. The settle bench runs the channel's own clock generator, comparator, ramp and current source (schematics), with the reference and the threshold at the levels that the DAC sets at code 16, which a short operating-point run of the DAC (benches/dac_load.sp) finds first at the same corner. The DAC itself is left out of the settle run, because its decoders made that run take over 10 minutes. The process is read from the kit's oxide-thickness parameter, which differs between ff, tt and ss.
 
-A channel starts with its clock low, ph2 high and c2 on x. The settle bench reads every loop node, c2 included, at one moment in that state: 12 ns after ph2 rises, once c2 has shared its charge with x. The table also gives the time from the settle run's falling clock edge to that moment (clock_lead, 13.7 ns at tt), and the channel's first rising edge comes that much earlier than half a period, so its first period runs exactly as the settle run's did. With this start every whole-channel bench's settling error is at most 0.024% at every corner in CI (extracted ramp and comparator), except in 4 of the 30 mismatch samples, whose own mismatch moves their loop (see Mismatch), and a plain run at code 16 moved x's mean by 0.006% over 1 us (tt).
+A channel starts with its clock low, ph2 high and c2 on x. The settle bench reads every loop node, c2 included, at one moment in that state: 12 ns after ph2 rises, once c2 has shared its charge with x. The table also gives the time from the settle run's falling clock edge to that moment (clock_lead, 13.7 ns at tt), and the channel's first rising edge comes that much earlier than half a period, so its first period runs exactly as the settle run's did. With this start every whole-channel bench's settling error was at most 0.024% at every corner in the last CI run (extracted ramp and comparator), and a plain run at code 16 moved x's mean by 0.006% over 1 us (tt). A mismatch sample starts from its own loop instead (see Mismatch).
 
 The same file sets the control logic's flip-flops to the state that they reach once reset has been released and bias_ok has been qualified for 16 periods (arm high, code registers at 0), through the storage nodes of the kit's flip-flops. rst_n then stays high, and a run needs no reset and no 16 qualifying periods, which had cost 1.9 us of every run. The first two periods are not measured, because the first ramp after a long idle fired 0.1 ns later than the next one (func, tt). The startup bench checks bias_ok's timing from zero bias at every corner. ``make restart``, which runs the whole channel from zero bias through reset and the qualification, was last run on the first cut's circuit and has not been run on this one.
 
@@ -116,7 +118,7 @@ A run of ``.ci/run`` on a clean clone took 63 minutes on 8 cores, with ``make re
      - 419
      - block benches
 
-The channel costs about 230 wall seconds a simulated microsecond with eight runs sharing the machine, so dnl's single run of 11.47 us sets the length of CI. Sign-off starts the runs in the order of the specification's rows, so dnl waited 4.6 minutes for func and gain to free a core, and the clock generator's planted fault took another 4 minutes after the last bench. ``make ci`` therefore runs the three configurations side by side. A second clean-clone run with that change, on an otherwise idle machine, took 62 minutes and ended in the same verdicts: ``make all`` took 9.5 minutes, dnl started 14.5 minutes in and ran 44 minutes, and the planted fault took 4 more. CI stays over its 60 minutes until dnl's codes are split over two runs. Starting all 13 settle runs of ``make ic`` at once instead of eight took 6.4 minutes, with each run needing 227 CPU s instead of about 200, so it saved little and was not kept. The runs measure from each run's third period, against its 31st before the logic started armed; without that the mismatch bench alone would take about as long as the whole run does now.
+The channel costs about 230 wall seconds a simulated microsecond with eight runs sharing the machine, so dnl's single run of 11.47 us sets the length of CI. Sign-off starts the runs in the order of the specification's rows, so dnl waited 4.6 minutes for func and gain to free a core, and the clock generator's planted fault took another 4 minutes after the last bench. ``make ci`` therefore runs the three configurations side by side. A second clean-clone run with that change, on an otherwise idle machine, took 62 minutes and ended in the same verdicts: ``make all`` took 9.5 minutes, dnl started 14.5 minutes in and ran 44 minutes, and the planted fault took 4 more. dnl's codes stay in one run, because the specification asks for DNL with the code stepped once per period in one transient; CI's length is cut around that run instead. Starting all 13 settle runs of ``make ic`` at once instead of eight took 6.4 minutes (6.5 minutes in a later run), with each run needing 227 CPU s instead of about 200. Against the 8.3 minutes that two waves took in CI that saves about two minutes, so ``make ic`` now starts them all. The gain bench runs two periods at code 96 instead of five (0.67 us, not 0.97 us), because three of its runs are among the first eight that sign-off starts and dnl waits for the third of them to end. ``make ci`` runs the drawn blocks' configurations at nice 10 (with patience 4), so they use the cores that the channel's benches leave idle. The runs measure from each run's third period, against its 31st before the logic started armed; without that the mismatch bench alone would take about as long as the whole run does now.
 
 Design failures
 ---------------
@@ -287,7 +289,11 @@ Mismatch
      - 0.376 ns
      - 0.4 ns
 
-The OTA's offset and Csc's mismatch reach the ramp only through the loop, which settles over microseconds, while the whole-channel mismatch bench starts every sample from the nominal settled loop and measures its third and fourth periods. ``make mismatch-long`` runs one sample (seed 7, tt, schematic ramp and comparator) for 3.47 us at code 96 from the table made as described under Starting state: its delay moved from 78.65 ns over its third and fourth periods to 79.01 ns over its last two, 0.36 ns, and x's mean moved 0.31% (892 s of simulation). The settling-error row of each 0.47 us mismatch run compares only two periods and reads 0.003 to 0.044% on the first three samples (signoff sim, tt), so it does not show this. delay_sigma from the mismatch bench therefore leaves out most of the OTA's and the capacitors' parts, which the split above puts at 0.11 and 0.02 ns; added in quadrature they would raise the CI figure of 0.56 ns by about 0.01 ns. That figure, with the drawn comparator, is well above the split's 0.38 ns and the 0.35 ns that the mismatch bench gave with the schematic comparator; the drawn cell's part has not been split out.
+Each mismatch sample's offsets and capacitor ratios move its settled loop, and the loop takes microseconds to settle, so a sample started from the nominal settled loop is not measured at its own steady state. ``make mismatch-long`` showed it: one sample (seed 7, tt, schematic ramp and comparator) started that way moved 0.36 ns from its third and fourth periods to its last two over 3.47 us, and x's mean moved 0.31%. A plain run with seed 18 (schematic ramp and comparator, 1.47 us, build/work/mm) started the same way moved 0.31 ns over 1.1 us and was still moving; started from its own loop as below, it moved 0.015 ns. The mismatch bench therefore starts every sample from its own loop. It first solves the sample's operating point with the averaged loop's conductance at x (benches/loop_average.spice, the same element that the settle bench starts from), then adds to each loop node the nominal gap between that point and the settled switched loop, which the settle bench prints and ``make ic`` tabulates (gap_x and so on in build/ic/nepramp_ic.spice), and starts the transient there with the conductance off.
+
+With that start, ``make mismatch-long`` (the same seed, now from its own loop) moved 0.045 ns over the 3.1 us between its first two and its last two periods, and x's mean 0.03% (831 s of simulation). The mismatch bench in ``signoff sim`` (tt, extracted ramp and comparator, 30 samples) read settling errors of 0.0001 to 0.012% on 29 samples and 0.049% on sample 21, and delay_sigma of 0.471 ns, against 0.556 ns in the last CI run with the nominal start. The nominal start had added a spread of its own. The likely reason, not tested apart, is that until the loop corrects vgp, the ramp's mirror units run at the nominal gate voltage, so their own threshold error reaches the ramp in full rather than as a ratio to the reference unit. Sample 21's deck, rerun for 1.47 us with signoff's settings, showed that its start is not right: x's mean fell 0.27% over 1.1 us with a time constant of about 0.7 us, and its delay rose 0.09 ns. Its capacitors emptied as fully as sample 1's (c1 and c2 reach -1.07 mV), and x's peak fell while vgp rose, so its loop current starts high: its averaged operating point differs from its switched loop by more than the nominal gap. The OTA's input sees x's 70 mV sawtooth, so its offset in the switched loop can differ from its DC offset by a sample-dependent amount, which would do this; that was not tested. The settling-error row compares only the first and the last of two periods, so it reads that sample at 0.049%.
+
+``make sigma-split-drawn`` runs the same split with the drawn ramp and comparator (their extracted netlists from ``signoff extract``): mirror 0.210% (0.161 ns), OTA 0.81 mV (0.112 ns), comparator 1.781 mV (0.322 ns), string 0.036 ns and capacitors 0.018 ns, 0.379 ns in all. The drawn comparator's offset sigma is 17% above its schematic's. The whole channel's 0.471 ns leaves about 0.28 ns in quadrature that the split does not hold; the split has no part for the comparator's delay or for the clock generator's and the logic's paths, and with 30 samples each sigma is uncertain by about 13%.
 
 Drawn comparator
 ----------------

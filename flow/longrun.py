@@ -22,6 +22,8 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default="build/long")
     parser.add_argument("--seed", type=int, help="draw this mismatch sample")
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
+                        help="give a .param of the deck another value")
     parser.add_argument("--post", nargs=argparse.REMAINDER, default=[],
                         help="command run in the project's root after the deck, with the run folder appended")
     args = parser.parse_args()
@@ -29,7 +31,14 @@ def main():
     folder = ROOT / args.out / Path(args.deck).stem / args.corner
     print(f"longrun: {args.deck} at {args.corner} in {folder}", flush=True)
     started = time.time()
-    log = kit.run(kit.compose(ROOT / args.deck, entry, LEAVES, args.seed), folder)
+    deck = kit.compose(ROOT / args.deck, entry, LEAVES, args.seed)
+    for setting in args.set:
+        name, _, value = setting.partition("=")
+        deck, count = re.subn(rf"^\.param {re.escape(name)} = .*$", f".param {name} = {value}", deck, flags=re.M)
+        if count != 1:
+            print(f"longrun: {args.deck} has {count} lines '.param {name} = ...', not one")
+            return 1
+    log = kit.run(deck, folder)
     if re.search(r"^\s*error", log, flags=re.M | re.I):
         print(f"longrun: ngspice reported an error, see {folder}/run.log")
         return 1

@@ -78,6 +78,9 @@ CAPACITORS = {
     "xcr": "circuits/nepramp_ramp.spice",
 }
 
+# cells with a layout, whose extracted netlists --drawn reads
+DRAWN = {"nepramp_comp", "nepramp_ramp"}
+
 # signs of a failed or silently replaced operating point
 FAILURES = re.compile(r"transient op|aborted|no such vector|not converge|singular matrix|^error:", re.I | re.M)
 
@@ -94,6 +97,12 @@ def check_capacitors(deck):
     for instance, path in CAPACITORS.items():
         if size(deck, instance) != size(path, instance):
             raise SystemExit(f"{deck}: {instance} is {size(deck, instance)}, {path} has {size(path, instance)}")
+
+
+def drawn(leaf, folder):
+    """A leaf's extracted netlist where the cell is drawn, else its schematic."""
+    extracted = folder.resolve() / Path(leaf).name
+    return str(extracted) if Path(leaf).stem in DRAWN else leaf
 
 
 def deck_text(part, seed, entry):
@@ -161,10 +170,14 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("-j", "--jobs", type=int, default=2)
     parser.add_argument("--parts", nargs="*", help="names of the parts to run, all by default")
+    parser.add_argument("--drawn", metavar="FOLDER",
+                        help="take the drawn cells' extracted netlists (CELL.spice) from this folder")
     args = parser.parse_args()
     out = Path(args.out).resolve()
     entry = kit.corner(args.corner)
     parts = [part for part in PARTS if not args.parts or part["name"] in args.parts]
+    if args.drawn:
+        parts = [dict(part, leaves=[drawn(leaf, Path(args.drawn)) for leaf in part["leaves"]]) for part in parts]
     unknown = set(args.parts or []) - {part["name"] for part in PARTS}
     if unknown or not parts:
         raise SystemExit(f"unknown parts: {' '.join(sorted(unknown))}")

@@ -1,6 +1,5 @@
 """Initial conditions of the current-source loop for whole-channel benches"""
 
-import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -82,6 +81,8 @@ def settle(entry, out):
     log = kit.run(deck, folder, "settle")
     run = f"settle run {entry['name']}"
     values = {name: figure(log, f"ic_{name}", run) for name in [*NODES, "lead"]}
+    for name in NODES:
+        values[f"gap_{name}"] = values[name] - figure(log, f"op_{name}", run)
     drift = figure(log, "x_drift_pct", run)
     if abs(drift) > 0.05:
         raise SystemExit(f"{run} is not settled (x drift {drift:g} %)")
@@ -137,7 +138,8 @@ def main():
     out = target.parent
     out.mkdir(parents=True, exist_ok=True)
     entries = rows()
-    workers = min(8, os.cpu_count() or 1)
+    # every run at once: the runs take about the same time, so 13 on 8 cores end sooner than two waves
+    workers = len(entries)
     print(f"make_ic: {len(entries)} settled runs of {DECK.relative_to(ROOT)}, {workers} at a time", flush=True)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(lambda entry: settle(entry, out), entries))
@@ -158,6 +160,13 @@ def main():
     lines.append(f".param ic_lead = {{{choose(table, 'lead')}}}")
     lines.append("")
     lines += [f".ic v({node})={{ic_{name}}}" for name, node in NODES.items()]
+
+    # each node's settled value less its value at the averaged loop's operating point, for a bench
+    # that starts a mismatch sample from its own operating point (read in its control block)
+    lines.append("")
+    for name in NODES:
+        lines.append(f".param gap_{name} = {{{choose(table, f'gap_{name}')}}}")
+        lines.append(f".csparam gap_{name} = {{gap_{name}}}")
 
     # bring the first clock edge forward by the settle run's time from its falling edge to ph2
     lines += ["", ".param clock_lead = {ic_lead}"]

@@ -88,7 +88,7 @@ To run the tests, as CI does (Python packages, tables, logic netlist, initial co
 make ci
 ```
 
-`make restart` runs the channel from zero bias through a 10 us clock stop (40 us of simulation, about 45 minutes, outside CI). `make tables` writes the gm/ID and gate-delay tables into build/tables and prints each input pair's headroom at every corner. Longer runs outside CI are make targets too: `make convergence` (the solver settings against a finer step), `make crossed` (each block at the crossed corners), `make sigma-split` (delay sigma by block), `make mismatch-long` (one mismatch sample for 3.5 us) and `make pictures` (the layout pictures in doc/).
+`make restart` runs the channel from zero bias through a 10 us clock stop (40 us of simulation, about 45 minutes, outside CI). `make tables` writes the gm/ID and gate-delay tables into build/tables and prints each input pair's headroom at every corner. Longer runs outside CI are make targets too: `make convergence` (the solver settings against a finer step), `make crossed` (each block at the crossed corners), `make sigma-split` and `make sigma-split-drawn` (delay sigma by block, with the schematic or the drawn ramp and comparator), `make mismatch-long` (one mismatch sample for 3.5 us) and `make pictures` (the layout pictures in doc/).
 
 ## Repository
 
