@@ -7,7 +7,7 @@ CONFIG := signoff/nepramp.toml
 # every configuration, the channel first
 CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables ctrl ic test signoff demo clean ci restart convergence crossed sigma-split sigma-split-drawn pictures mismatch-long
+.PHONY: all setup tables ctrl ctrl-check ctrl-flow ic test signoff demo clean ci restart convergence crossed sigma-split sigma-split-drawn pictures mismatch-long
 
 all: tables ctrl ic layout
 
@@ -52,6 +52,15 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/cell.tcl
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	grep '^$*' $(BUILD)/layout/$*.log
 	grep -q '^$*: wrote' $(BUILD)/layout/$*.log
+
+# logic bench and reset test on the RTL and the gate netlist
+ctrl-check: ctrl
+	$(PYTHON) flow/ctrl_bench.py --out $(BUILD)/ctrl/bench
+	$(PYTHON) flow/ctrl_reset.py --out $(BUILD)/ctrl/reset
+
+# logic through the stock ORFS flow, about 3 minutes
+ctrl-flow:
+	$(PYTHON) flow/ctrl_flow.py
 
 # known-answer tests of the measurement scripts
 test:

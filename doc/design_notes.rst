@@ -347,6 +347,17 @@ Crossed corners
 
 ``make crossed`` (flow/crossed.py) runs each block's shortest bench (clkgen, dac, comp, loop, startup) in plain ngspice where the locked corners do not reach: ss at -40 C at both 1.62 and 1.98 V, ff at 125 C and 1.62 V, ss transistors with low resistors and capacitors (1.62 V, 125 C), and ff transistors with high ones (1.98 V, -40 C). Each figure is held to its row. All 55 figures were met (schematic, the blocks as they stand, one run on one core, about 65 minutes beside other runs). The tightest were vth_settle_down at 3.50 ns (ss, -40 C, 1.62 V) against 4.0 ns, fire_to_out_shift at 0.108 ns against 0.15 ns at the same corner, and the phase gap at 1.27 ns (ff, 125 C, 1.62 V) against its 1.0 ns floor.
 
+Control logic
+-------------
+
+The logic bench (flow/ctrl_bench.py) runs seven cases in Icarus on the RTL and on the synthesised netlist with the kit's functional cell models, and compares sel, selb, arm and force_reset with a reference model written apart from the RTL (rtl/tb/nepramp_ctrl_model.sv) at six points in every period. A stand-in for the clock generator raises run 3 ns after each rising edge and drops it 4 ns after the code's crossing, or where a case says. The cases are the first period after reset, a code sequence, run's fall swept from 2 ns before to 2 ns after the rising edge, a lost fire at code 111, codes 112 to 127, bias_ok lost for three periods and for one, and rst_n asserted mid-period. Where run falls exactly at the edge, the model keeps both legal outcomes until a check picks one.
+
+The bench finds 3 failures, all on the RTL and all in the sweep (signoff sim of ctrl_bench, 0.8 CPU s). When run falls exactly at the rising clk edge, lost_rise samples it low, so force stays low, but load_clk = NOT(clk OR run) has a pulse of zero width and register B does not load. The next ramp then runs the code from two periods back (sel 60 where 16 was expected at 10508 ns). In silicon this is a window about one minimum pulse width wide before the edge, where B's load pulse is a runt while force stays low. The gate-level run passes only because the kit's functional models have zero-delay gates and no pulse-width checks. The logic is not changed yet. Raising force also when B has not loaded since the last edge, so that B reloads at the falling edge as after a lost fire, would close the window.
+
+The reset test (flow/ctrl_reset.py) starts every register and input at X, asserts rst_n, and counts unknown output bits with clk unknown, toggling, and with the other inputs high, low and floating: 0 on the RTL and on the gate netlist. With reset never asserted it counts 16, so it sees X.
+
+The flow (flow/ctrl_flow.py) runs the stock ORFS flow on the RTL for sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries and a 5% derate, and times the routed result with its extracted parasitics in OpenSTA, one corner at a time. run's minimum delay from clk is 2.6 ns, from the clock generator bench at ff_cold and ff_hot (2.69 ns, CI run of 2001564), and its maximum 95 ns, after code 111 fires. Register B's load clock is a generated clock on the gate that joins clk and run. The worst setup slack is 4.45 ns (slow corner, run into lost_rise), the worst hold slack 0.107 ns (fast corner, reset_sync), with no routing or antenna violation (signoff sim of flow, 181 CPU s).
+
 Zero bias and a stopped clock
 -----------------------------
 
