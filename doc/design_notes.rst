@@ -347,6 +347,13 @@ Crossed corners
 
 ``make crossed`` (flow/crossed.py) runs each block's shortest bench (clkgen, dac, comp, loop, startup) in plain ngspice where the locked corners do not reach: ss at -40 C at both 1.62 and 1.98 V, ff at 125 C and 1.62 V, ss transistors with low resistors and capacitors (1.62 V, 125 C), and ff transistors with high ones (1.98 V, -40 C). Each figure is held to its row. All 55 figures were met (schematic, the blocks as they stand, one run on one core, about 65 minutes beside other runs). The tightest were vth_settle_down at 3.50 ns (ss, -40 C, 1.62 V) against 4.0 ns, fire_to_out_shift at 0.108 ns against 0.15 ns at the same corner, and the phase gap at 1.27 ns (ff, 125 C, 1.62 V) against its 1.0 ns floor.
 
+Delay model
+-----------
+
+The model (model/) gives the delay of code n as clk to rst_g, plus the ramp's time to vth(n), plus the comparator's delay from the crossing to fire, plus the vth input's RC pull, plus fire to out. The loop current is 2 Csc f (vref at the pin plus the OTA's offset)/(1 - a/2), with a fitted residual of about -0.9% at tt. The ramp's time is its charge over the mirror's current, with C from an AC sweep of the ramp node, plus two terms that the AC sweep misses and that are fitted to five crossings at a stiff vth: the comparator's ramp-side input takes extra charge as its pair nears balance (about 16 fC over about 130 mV at tt), and the mirror's current steps about 0.4 to 0.5% down at the falling clock edge. A first cut with C(v) from the AC sweep alone was 0.9 ns off between 0.14 and 0.28 V. The comparator's delay is quadratic in the crossing level. vth(n) comes from a DC sweep of the DAC at the pin, so a wiring slip in the DAC shows in the model's DNL.
+
+``model`` (flow/model_bench.py) runs the block decks (benches/model_dac.sp, model_ramp.sp and model_mirror.sp, 48 to 81 CPU s a corner) through sign-off's header and netlist, fits the model, runs the extracted channel at code 96 (benches/model_chan.sp) and prints the model's error. ``model_fit`` stops after the fits and prints the model's own figures, and the planted DAC fault is aimed at its DNL. In signoff sim of the model bench at each corner (extracted ramp and comparator, build/work/model), the model was 0.134 to 0.185 ns early at code 96 against the 0.3 ns row, and its INL over codes 0 to 111 was 0.22 to 0.39 LSB (ff_hot the worst), against the 0.5 LSB stretch row. The early bias is the same at every corner and has not been traced; the model leaves out vth's settling after the DAC switches and the logic's loads. It has no term for the previous period's code (reset_memory) or for jitter.
+
 Control logic
 -------------
 

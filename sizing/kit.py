@@ -90,13 +90,21 @@ def compose(deck_path, entry, leaves=(), seed=None):
         head.append(f".include {ROOT / leaf}")
     body = []
     for line in lines[1:]:
-        match = re.match(r"^\.include\s+(?![/$])(\S+)", line)
-        if match:
-            if not (ROOT / match[1]).is_file():
-                raise SystemExit(f"{match[1]} is missing")
-            line = f".include {ROOT / match[1]}"
-        body.append(line)
+        try:
+            body.append(absolute_include(line))
+        except FileNotFoundError as missing:
+            raise SystemExit(str(missing)) from None
     return "\n".join(head + body)
+
+
+def absolute_include(line):
+    """A deck line with a relative .include made absolute from the project's root."""
+    match = re.match(r"^\.include\s+(?![/$\"])(\S+)", line)
+    if not match:
+        return line
+    if not (ROOT / match[1]).is_file():
+        raise FileNotFoundError(f"{match[1]} is missing")
+    return f".include {ROOT / match[1]}"
 
 
 def run(deck_text, folder, name="run"):
