@@ -354,6 +354,13 @@ The model (model/) gives the delay of code n as clk to rst_g, plus the ramp's ti
 
 ``model`` (flow/model_bench.py) runs the block decks (benches/model_dac.sp, model_ramp.sp and model_mirror.sp, 48 to 81 CPU s a corner) through sign-off's header and netlist, fits the model, runs the extracted channel at code 96 (benches/model_chan.sp) and prints the model's error. ``model_fit`` stops after the fits and prints the model's own figures, and the planted DAC fault is aimed at its DNL. In signoff sim of the model bench at each corner (extracted ramp and comparator, build/work/model), the model was 0.134 to 0.185 ns early at code 96 against the 0.3 ns row, and its INL over codes 0 to 111 was 0.22 to 0.39 LSB (ff_hot the worst), against the 0.5 LSB stretch row. The early bias is the same at every corner and has not been traced; the model leaves out vth's settling after the DAC switches and the logic's loads. It has no term for the previous period's code (reset_memory) or for jitter.
 
+Jitter estimate
+---------------
+
+ngspice's devices are silent in a transient, so benches/jitter.sp estimates the jitter at code 111 from .noise. It first checks that a res_high_po resistor makes its 4kTR noise (ratio 1 at every corner). The comparator is biased as in the channel, with its ramp input held by a DC sweep where the last stage balances and its vth input behind a model of tap 113 (the string's two legs, the leaf and column switches, and vref through 1 kOhm). The noise at the last stage's outputs, divided by the AC gain from the ramp node, is integrated from 1 kHz to 1/(2 td), where td is the comparator's delay at tap 113 in the same bench, and divided by the ramp's slope. The clock generator's five edge gates are held at their switching points and their noise is divided by their output slopes, which overstates their part. The estimate leaves out the ramp's own noise (the mirror's and the kT/C of the reset), which the architecture budgets at about 25 and 8 ps.
+
+In signoff sim of the jitter bench at each corner (extracted comparator), the estimate is 31.5 ps at tt, 29.8 ps at ss_hot, 22.3 ps at ss_cold, 50.5 ps at ff_hot and 42.3 ps at ff_cold, against the 40 ps stretch row. The comparator's part dominates (18.9 to 48.2 ps), the string's is 11.8 to 15.3 ps and the clock generator's under 0.5 ps. At ff_hot the gain from the ramp to the last stage falls to 20 (56 at tt), so the later stages' noise weighs more, and at ff_cold the comparator's 1.38 ns delay widens the band to 363 MHz. With the ramp's budgeted parts added, tt would be about 41 ps.
+
 Control logic
 -------------
 
