@@ -84,9 +84,20 @@ def linearity(run):
     return codes, delay, dnl, inl
 
 
-def plot_delay(folder, codes, delay):
+def model_delays(run):
+    """The model's delay of every code at tt, as the model bench wrote it."""
+    path = run / "spec" / "model" / "tt" / "model_delays.txt"
+    if not path.is_file():
+        raise MissingRecord(f"no model record {path}")
+    table = np.loadtxt(path, skiprows=1)
+    return table[:, 0], table[:, 1]
+
+
+def plot_delay(folder, run, codes, delay):
+    model_codes, model_ns = model_delays(run)
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot(codes, delay * 1e9, ".", markersize=3, label="tt")
+    axes.plot(codes, delay * 1e9, ".", markersize=3, label="tt, transistors")
+    axes.plot(model_codes, model_ns, "-", linewidth=0.8, label="tt, model")
     axes.plot(codes, (delay[0] + codes * delays.LSB) * 1e9, "--", linewidth=0.8, label="n T/128 from code 0")
     axes.set_xlabel("code")
     axes.set_ylabel("delay (ns)")
@@ -151,7 +162,7 @@ def main(argv=None):
     print(f"plots: from {args.run}", flush=True)
     try:
         codes, delay, dnl, inl = linearity(args.run)
-        plot_delay(args.out, codes, delay)
+        plot_delay(args.out, args.run, codes, delay)
         plot_linearity(args.out, codes, dnl, inl)
         plot_ends(args.out, args.run, "drift", "code64_ps_per_c", ("delay_cold_ns", "delay_hot_ns"),
                   (COLD, HOT), "temperature (C)", "Delay at code 64 against temperature", "drift_64.png")

@@ -169,8 +169,10 @@ def main(argv=None):
         p, ramp_run = block_fits(env, folder, cpu)
         print_parameters(p, ramp_run)
 
-        # the model's own figures
+        # the model's own figures, and its delay of every code for the datasheet's plot
         delays = model.delays_ns(p)
+        (folder / "model_delays.txt").write_text(
+            "code delay_ns\n" + "".join(f"{code} {delay:.6f}\n" for code, delay in enumerate(delays)))
         emit("delay_96_ns", delays[96])
         emit("gain_error_pct", model.gain_error_pct(delays))
         emit("worst_inl_lsb", model.worst_inl_lsb(delays))
