@@ -7,14 +7,15 @@ from pathlib import Path
 
 
 def bench_times(run_folder):
-    """Wall seconds of each bench run, from its deck's and its log's file times."""
+    """Wall seconds of each bench run, from the file times of its deck (or command line) and its log."""
     times = defaultdict(list)
-    for log in sorted(Path(run_folder).glob("spec/*/**/run.log")):
-        deck = log.with_name("run.sp")
-        if not deck.is_file():
-            continue
-        bench = log.relative_to(run_folder).parts[1]
-        times[bench].append(max(0.0, log.stat().st_mtime - deck.stat().st_mtime))
+    for log_name, start_name in (("run.log", "run.sp"), ("command.log", "command.log.cmd")):
+        for log in sorted(Path(run_folder).glob(f"spec/*/**/{log_name}")):
+            start = log.with_name(start_name)
+            if not start.is_file():
+                continue
+            bench = log.relative_to(run_folder).parts[1]
+            times[bench].append(max(0.0, log.stat().st_mtime - start.stat().st_mtime))
     return times
 
 
@@ -31,7 +32,7 @@ def main(argv=None):
         return 1
     print(pending.read_text().rstrip())
 
-    print("\n== bench times (wall seconds, from each run's deck and log) ==")
+    print("\n== bench times (wall seconds, from each run's deck or command line and its log) ==")
     times = bench_times(args.runs)
     if not times:
         print(f"ci_report: no bench runs under {args.runs}")
