@@ -25,6 +25,11 @@ vcode6 code6_src 0 {vdd}
 .param avg_on = 1
 bavg xchan.x 0 i = {gavg*avg_on}*v(xchan.x)
 
+* shunt every node with 1 TOhm so the operating point converges
+* The channel's operating point failed gmin and source stepping in sample 21, and ngspice's
+* transient fallback left its loop 0.3% off its own. The shunt moves x by under 1 uV.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 alterparam tnow = $temp

@@ -74,7 +74,7 @@ The ramp cell (signoff/ramp.toml) passes DRC and LVS, takes 5170 um2, and its re
 
 ## Using it
 
-Four tools beside the kit are needed: ngspice, Yosys, Magic (which draws the ramp and comparator cells) and `signoff`, the project's sign-off command, which judges every row of the specification at every corner. Only a run whose last line reads SIGNOFF PASS is signed off. Until then `signoff run` ends in SIGNOFF OPEN, which means that everything that failed is listed in `signoff/pending`.
+These tools beside the kit are needed: ngspice, Yosys, Magic (which draws the ramp and comparator cells), Icarus Verilog (the logic's bench and reset test), the OpenROAD flow scripts in $FLOW_HOME (the logic's flow), and `signoff`, the project's sign-off command, which judges every row of the specification at every corner. Only a run whose last line reads SIGNOFF PASS is signed off. Until then `signoff run` ends in SIGNOFF OPEN, which means that everything that failed is listed in `signoff/pending`.
 
 To install the Python packages, build what the channel needs, run it at tt and print its delays for a few codes (0, 16, 48, 80, 111 and 0):
 
@@ -95,11 +95,12 @@ make ci
 | Folder | Contents |
 |---|---|
 | circuits/ | One SPICE subcircuit a block, and the channel |
-| rtl/ | The control logic in SystemVerilog |
-| flow/ | Yosys script, netlist-to-SPICE generator, CI report, long-run runner, convergence study, crossed corners, sigma split |
+| rtl/ | The control logic in SystemVerilog, and its testbenches and reference model in rtl/tb/ |
+| model/ | The delay model in Python, fitted from block runs |
+| flow/ | Yosys script, netlist-to-SPICE generator, the logic's bench, reset test and OpenROAD flow (with its configuration in flow/orfs/), the model's bench, CI report, long-run runner, convergence study, crossed corners, sigma split |
 | sizing/ | Kit sweeps for the gm/ID and delay tables, and the settled-state generator |
 | benches/ | ngspice decks, one per row, and the delay measurement |
 | layout/ | The ramp and comparator cells' Magic scripts, their shared helpers and the layout picture script |
 | signoff/ | The configurations (channel, ramp cell and comparator cell), the locked limits and the pending list |
-| tests/ | Known-answer tests of the measurement, with their synthetic records in tests/cases/, and planted faults in tests/faults/ |
-| doc/ | Design notes, the design review and the layout pictures |
+| tests/ | Known-answer tests of the measurement and of the model, with their synthetic records in tests/cases/, and planted faults in tests/faults/ |
+| doc/ | Datasheet, design notes, the design review, the pictures, and the scripts that make the datasheet's tables and plots |
