@@ -7,7 +7,7 @@ CONFIG := signoff/nepramp.toml
 # every configuration, the channel first
 CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables ctrl ctrl-check ctrl-flow ic test signoff demo clean ci restart convergence crossed sigma-split sigma-split-drawn pictures mismatch-long
+.PHONY: all setup tables ctrl ctrl-check ctrl-flow ic test signoff demo clean ci restart convergence crossed sigma-split sigma-split-drawn datasheet pictures mismatch-long
 
 all: tables ctrl ic layout
 
@@ -121,6 +121,13 @@ sigma-split: setup
 sigma-split-drawn: setup layout
 	signoff extract $(CONFIG) nepramp_comp nepramp_ramp --to $(BUILD)/extracted --out $(BUILD)/extract
 	$(PYTHON) flow/sigma_split.py --drawn $(BUILD)/extracted --out $(BUILD)/sigma-drawn
+
+# datasheet tables and plots from a finished sign-off run of every configuration (committed)
+DATASHEET_PLOTS := delay_code dnl_inl drift_64 supply_64 mismatch_96
+datasheet:
+	$(PYTHON) doc/make_datasheet.py "$(RUN_NAME)" --signoff $(BUILD)/signoff
+	$(PYTHON) doc/plots.py $(BUILD)/plots --run $(BUILD)/signoff/nepramp
+	for name in $(DATASHEET_PLOTS); do cp $(BUILD)/plots/$$name.png doc/datasheet_$$name.png; done
 
 # pictures of the drawn cells for the docs (committed)
 pictures: layout

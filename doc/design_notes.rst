@@ -118,7 +118,7 @@ A run of ``.ci/run`` on a clean clone took 63 minutes on 8 cores, with ``make re
      - 419
      - block benches
 
-The channel costs about 230 wall seconds a simulated microsecond with eight runs sharing the machine, so dnl's single run of 11.47 us sets the length of CI. Sign-off starts the runs in the order of the specification's rows, so dnl waited 4.6 minutes for func and gain to free a core, and the clock generator's planted fault took another 4 minutes after the last bench. ``make ci`` therefore runs the three configurations side by side. A second clean-clone run with that change, on an otherwise idle machine, took 62 minutes and ended in the same verdicts: ``make all`` took 9.5 minutes, dnl started 14.5 minutes in and ran 44 minutes, and the planted fault took 4 more. dnl's codes stay in one run, because the specification asks for DNL with the code stepped once per period in one transient; CI's length is cut around that run instead. Starting all 13 settle runs of ``make ic`` at once instead of eight took 6.4 minutes (6.5 minutes in a later run), with each run needing 227 CPU s instead of about 200. Against the 8.3 minutes that two waves took in CI that saves about two minutes, so ``make ic`` now starts them all. The gain bench runs two periods at code 96 instead of five (0.67 us, not 0.97 us), because three of its runs are among the first eight that sign-off starts and dnl waits for the third of them to end. ``make ci`` runs the drawn blocks' configurations at nice 10 (with patience 4), so they use the cores that the channel's benches leave idle. The runs measure from each run's third period, against its 31st before the logic started armed; without that the mismatch bench alone would take about as long as the whole run does now.
+The channel costs about 230 wall seconds a simulated microsecond with eight runs sharing the machine, so dnl's single run of 11.47 us sets the length of CI. Sign-off starts the runs in the order of the specification's rows, so dnl waited 4.6 minutes for func and gain to free a core, and the clock generator's planted fault took another 4 minutes after the last bench. ``make ci`` therefore runs the three configurations side by side. A second clean-clone run with that change, on an otherwise idle machine, took 62 minutes and ended in the same verdicts: ``make all`` took 9.5 minutes, dnl started 14.5 minutes in and ran 44 minutes, and the planted fault took 4 more. dnl's codes stay in one run, because the specification asks for DNL with the code stepped once per period in one transient; CI's length is cut around that run instead. Starting all 13 settle runs of ``make ic`` at once instead of eight took 6.4 minutes (6.5 minutes in a later run), with each run needing 227 CPU s instead of about 200. Against the 8.3 minutes that two waves took in CI that saves about two minutes, so ``make ic`` now starts them all. The gain bench runs two periods at code 96 instead of five (0.67 us, not 0.97 us), because three of its runs are among the first eight that sign-off starts and dnl waits for the third of them to end. ``make ci`` runs the drawn blocks' configurations at nice 10 (with patience 4), so they use the cores that the channel's benches leave idle. With these changes, and with the model, logic, flow and jitter benches added, a clean-clone run of ``.ci/run`` (commit b52ed58, otherwise idle machine) took 56 minutes: ``make all`` and the tests 7.4 minutes, dnl started 2.9 minutes into sign-off and ran 39.4 minutes, and the two planted faults took 5.3 minutes after it. That is under the 60-minute bound and well over the 30-minute aim, and dnl's single run still sets it. The runs measure from each run's third period, against its 31st before the logic started armed; without that the mismatch bench alone would take about as long as the whole run does now.
 
 Design failures
 ---------------
@@ -291,9 +291,9 @@ Mismatch
 
 Each mismatch sample's offsets and capacitor ratios move its settled loop, and the loop takes microseconds to settle, so a sample started from the nominal settled loop is not measured at its own steady state. ``make mismatch-long`` showed it: one sample (seed 7, tt, schematic ramp and comparator) started that way moved 0.36 ns from its third and fourth periods to its last two over 3.47 us, and x's mean moved 0.31%. A plain run with seed 18 (schematic ramp and comparator, 1.47 us, build/work/mm) started the same way moved 0.31 ns over 1.1 us and was still moving; started from its own loop as below, it moved 0.015 ns. The mismatch bench therefore starts every sample from its own loop. It first solves the sample's operating point with the averaged loop's conductance at x (benches/loop_average.spice, the same element that the settle bench starts from), then adds to each loop node the nominal gap between that point and the settled switched loop, which the settle bench prints and ``make ic`` tabulates (gap_x and so on in build/ic/nepramp_ic.spice), and starts the transient there with the conductance off.
 
-With that start, ``make mismatch-long`` (the same seed, now from its own loop) moved 0.045 ns over the 3.1 us between its first two and its last two periods, and x's mean 0.03% (831 s of simulation). The mismatch bench in ``signoff sim`` (tt, extracted ramp and comparator, 30 samples) read settling errors of 0.0001 to 0.012% on 29 samples and 0.049% on sample 21, and delay_sigma of 0.471 ns, against 0.556 ns in the last CI run with the nominal start. The nominal start had added a spread of its own. The likely reason, not tested apart, is that until the loop corrects vgp, the ramp's mirror units run at the nominal gate voltage, so their own threshold error reaches the ramp in full rather than as a ratio to the reference unit. Sample 21's deck, rerun for 1.47 us with signoff's settings, showed that its start is not right: x's mean fell 0.27% over 1.1 us with a time constant of about 0.7 us, and its delay rose 0.09 ns. Its capacitors emptied as fully as sample 1's (c1 and c2 reach -1.07 mV), and x's peak fell while vgp rose, so its loop current starts high: its averaged operating point differs from its switched loop by more than the nominal gap. The OTA's input sees x's 70 mV sawtooth, so its offset in the switched loop can differ from its DC offset by a sample-dependent amount, which would do this; that was not tested. The settling-error row compares only the first and the last of two periods, so it reads that sample at 0.049%.
+With that start, ``make mismatch-long`` (the same seed, now from its own loop) moved 0.045 ns over the 3.1 us between its first two and its last two periods, and x's mean 0.03% (831 s of simulation). A first ``signoff sim`` of the mismatch bench (tt, extracted ramp and comparator, 30 samples) read settling errors of 0.0001 to 0.012% on 29 samples and 0.049% on sample 21. Sample 21's deck, rerun for 1.47 us with sign-off's settings, showed that its start was not right: x's mean fell 0.27% over 1.1 us with a time constant of about 0.7 us, and its delay rose 0.09 ns. Its log showed why. Gmin and source stepping had failed on its operating point, and ngspice's transient fallback had stopped short of the loop's own point (sample 3's had fallen back too, in the transient's initial point, and landed right). Initial guesses at the nominal averaged loop (.nodeset) made the fallback come in four other samples instead, one of them 2% off. A shunt of 1 TOhm from every node (``.option rshunt``) let every sample's operating point converge in plain runs of seven samples' decks, and moved x by under 1 uV. With it, ``signoff sim`` of the mismatch bench read settling errors of 0.0004 to 0.020% (sample 21 the largest), no fallback in any sample, and delay_sigma of 0.476 ns, against 0.556 ns in the last CI run with the nominal start. The nominal start had added a spread of its own. The likely reason, not tested apart, is that until the loop corrects vgp, the ramp's mirror units run at the nominal gate voltage, so their own threshold error reaches the ramp in full rather than as a ratio to the reference unit.
 
-``make sigma-split-drawn`` runs the same split with the drawn ramp and comparator (their extracted netlists from ``signoff extract``): mirror 0.210% (0.161 ns), OTA 0.81 mV (0.112 ns), comparator 1.781 mV (0.322 ns), string 0.036 ns and capacitors 0.018 ns, 0.379 ns in all. The drawn comparator's offset sigma is 17% above its schematic's. The whole channel's 0.471 ns leaves about 0.28 ns in quadrature that the split does not hold; the split has no part for the comparator's delay or for the clock generator's and the logic's paths, and with 30 samples each sigma is uncertain by about 13%.
+``make sigma-split-drawn`` runs the same split with the drawn ramp and comparator (their extracted netlists from ``signoff extract``): mirror 0.210% (0.161 ns), OTA 0.81 mV (0.112 ns), comparator 1.781 mV (0.322 ns), string 0.036 ns and capacitors 0.018 ns, 0.379 ns in all. The drawn comparator's offset sigma is 17% above its schematic's. The whole channel's 0.476 ns leaves about 0.29 ns in quadrature that the split does not hold; the split has no part for the comparator's delay or for the clock generator's and the logic's paths, and with 30 samples each sigma is uncertain by about 13%.
 
 Drawn comparator
 ----------------

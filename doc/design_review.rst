@@ -216,7 +216,7 @@ The changes above (wider current-source switches, the reset switch's dummy, the 
    * - Mismatch samples start from the nominal settled loop
      - The loop's response to the OTA's offset and to Csc's mismatch settles with the loop's time constant of about 1 us, so a sample measured at its third period shows only part of it and delay sigma reads low
      - Serious
-     - Each sample now starts from its own averaged operating point, moved by the nominal gap to the switched loop. ``make mismatch-long`` then moved 0.045 ns instead of 0.36 ns, and 29 of 30 samples settle within 0.012%, but sample 21 still drifts 0.27% in x over a 1.47 us rerun and is listed (design notes, mismatch)
+     - Each sample now starts from its own averaged operating point, moved by the nominal gap to the switched loop. ``make mismatch-long`` then moved 0.045 ns instead of 0.36 ns, and with every node shunted by 1 TOhm so that each sample's operating point converges, every sample settles within 0.020% (design notes, mismatch)
      - The mismatch bench's settling-error row, ``make mismatch-long``, and ``make sigma-split`` and ``make sigma-split-drawn`` for the parts
 
 The reviewer found nothing in the wider x-side switches (lag at most 1.1 mV, and the remaining supply term inside 0.2%) or in the DAC apart from B's timing (string, unit mismatch, off-switch leakage at ff_hot and decoder glitches, which come only while the ramp is reset).

@@ -50,25 +50,29 @@ The OTA and comparator input pairs are pfet_01v8_lvt rather than pfet_01v8, beca
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone (63 minutes on 8 cores, with one long run outside CI sharing the machine), whose `signoff run signoff/nepramp.toml` measures every row at every corner and ended in SIGNOFF OPEN, with every failing item in `signoff/pending`. The whole-channel figures are of the channel with every block as transistors, the logic as kit cells, and the ramp and comparator cells as their extracted layouts (C only); the other blocks are schematics with estimated wire loads. Every whole-channel run starts from its own settled loop and held its settling error within 0.024%, except 4 of the 30 mismatch samples. No figure is from the model, which is not built yet.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit b52ed58 (56 minutes on 8 cores), whose `signoff run signoff/nepramp.toml` measures every row at every corner and ended in SIGNOFF OPEN, with every failing item in `signoff/pending`. The whole-channel figures are of the channel with every block as transistors, the logic as kit cells, and the ramp and comparator cells as their extracted layouts (C only); the other blocks are schematics with estimated wire loads. Every whole-channel run starts from its own settled loop and held its settling error within 0.024%, and each mismatch sample starts from its own loop. The model's figures come from the model bench of the same run. doc/datasheet.rst gives every row at every corner, with the curves.
 
 | Row | Limit | Figure (extracted ramp and comparator, other blocks schematic) | Status |
 |---|---|---|---|
 | function_tt, worst \|d(n) - d(0) - n*T/128\| at tt | at most 2 LSB | 0.32 LSB | met |
 | function, every corner | at most 6 LSB | 0.32 to 4.00 LSB (ff_cold, where code 0 fires at the ramp's start) | met |
 | function_edges, periods without exactly one output edge | 0 | 0 at every corner | met |
-| gain_error, codes 16 to 96 | within ±5% | -0.96% (ss_cold) to +1.74% (ff_hot) | met |
+| gain_error, codes 16 to 96 | within ±5% | -1.13% (ss_cold) to +1.69% (ff_hot) | met |
 | dnl at tt | at most 0.5 LSB | 0.15 LSB (INL 0.43 LSB over all 112 codes) | met |
-| delay_sigma at code 96, 30 samples | at most 0.6 ns | 0.56 ns, leaving out most of the loop-borne part (samples start from the nominal loop) | met, listed |
+| delay_sigma at code 96, 30 samples | at most 0.6 ns | 0.476 ns | met |
 | temp_drift at code 64 | at most 15 ps/C | 13.4 tt, 14.1 ss_cold, 11.3 ff_cold | met |
 | supply_shift at code 64 | at most 0.5 ns | 0.45 tt, 0.69 ss_hot, 0.70 ss_cold, 0.27 ff_hot, 0.23 ff_cold ns | missed at ss_hot and ss_cold |
-| power at tt | at most 1.1 mW | 0.38 mW (0.34 from vdd, 0.04 from vref) | met |
+| power at tt | at most 1.1 mW | 0.38 mW | met |
+| model_delay, model against the extracted channel at code 96 | at most 0.3 ns | -0.13 to -0.18 ns (model) | met |
+| inl_model, stretch | at most 0.5 LSB | 0.22 to 0.39 LSB (model) | met |
+| jitter at code 111, stretch, an estimate from .noise | at most 40 ps | 31.5 tt, 29.8 ss_hot, 22.3 ss_cold, 50.5 ff_hot, 42.3 ff_cold ps | missed at ff_hot and ff_cold |
 | loop_phase_margin | at least 45 deg | 67.1 to 80.5 deg | met |
 | startup from zero bias | at most 50 us | 7.6 to 10.8 us | met |
-| model_delay, inl_model, jitter | | the model and the jitter estimate are not built yet | open |
-| logic_bench, logic_reset, flow rows | | the logic bench, reset test and flow are not built yet | open |
+| logic_bench | 0 failures | 3 (run falling exactly at the rising clk edge) | missed |
+| logic_reset | 0 unknown outputs | 0 | met |
+| flow setup and hold slack, violations | at least 0 ns, 0 | 4.45 ns, 0.107 ns, 0 | met |
 
-The project's own rows add these figures from the same run. Met: every settling-error row except the mismatch samples' (at most 0.024% elsewhere), non-overlap gap 1.08 to 1.57 ns (1.0 to 2.0 ns allowed), clk-to-rst_g and fire-to-out shifts at most 0.085 and 0.108 ns (0.15 ns allowed), run's hold margin at least 1.36 ns, no output edge in a forced period, vth settling after the 111-to-0 step 1.9 to 3.7 ns (4 ns allowed), tap error at most 0.0035 LSB, the comparator at rest at most 0.3 mV, the start-up path's leak, every whole-channel bench's edge count (one edge in every period, at every corner and in every mismatch sample), and the supply shift's parts adding up within 0.004 ns. Missed: code 0 right after code 111 moves 0.05 to 1.76 LSB against 0.1 LSB (reset_memory), so the spread of one code's delays is 0.14 to 1.79 LSB against 0.1 LSB (repeat_spread), and 4 of the 30 mismatch samples settle by more than 0.05% (up to 0.093%).
+The project's own rows add these figures from the same run. Met: every settling-error row (at most 0.024%, and 0.020% over the mismatch samples), non-overlap gap 1.08 to 1.57 ns (1.0 to 2.0 ns allowed), clk-to-rst_g and fire-to-out shifts at most 0.085 and 0.108 ns (0.15 ns allowed), run's hold margin at least 1.36 ns, no output edge in a forced period, vth settling after the 111-to-0 step 1.9 to 3.7 ns (4 ns allowed), tap error at most 0.0035 LSB, the comparator at rest at most 0.3 mV, the start-up path's leak, every whole-channel bench's edge count, the supply shift's parts adding up within 0.004 ns, and the model's DNL from its block fits at most 0.033 LSB (0.5 LSB allowed). Missed: code 0 right after code 111 moves 0.05 to 1.76 LSB against 0.1 LSB (reset_memory), so the spread of one code's delays is 0.14 to 1.79 LSB against 0.1 LSB (repeat_spread). Both planted faults of the channel's configuration were caught.
 
 The ramp cell (signoff/ramp.toml) passes DRC and LVS, takes 5170 um2, and its reset time constant Ron*Cr is 0.07 to 0.24 ns against 1 ns. The comparator cell (signoff/comp.toml) passes DRC and LVS, takes 9208 um2, and draws 123 to 141 uA against the 150 uA of its budget. Both configurations end in SIGNOFF PASS. The crossed corners (`make crossed`, schematic blocks) met every block row. From zero bias at tt (`make restart`, schematic blocks), the first output edge came at 10.2 us, but out rose as bias_ok fell during the clock stop and came 1 ns after each of the first three clock edges after it, and one pulse came during the supply ramp before reset was released: with the bias decaying, the comparator's output reads above threshold before its zero-bias leak takes over (design notes, zero bias and a stopped clock).
 
