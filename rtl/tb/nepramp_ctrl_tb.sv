@@ -143,7 +143,7 @@ module nepramp_ctrl_tb;
             int  kind = event_kinds.pop_front();
             #(edge_time + at - $realtime);
             case (kind)
-                RUN_FALL_FORCED: begin
+                RUN_FALL_FORCED, RUN_FALL_FIRE: begin
                     run = 0;
                     note_input();
                     for (int m = 0; m < 2; m++) if (model.alive[m]) model.run_falls(m, clk);
@@ -184,11 +184,6 @@ module nepramp_ctrl_tb;
                     clk = 0;
                     note_input();
                     for (int m = 0; m < 2; m++) if (model.alive[m]) model.fall(m, run);
-                end
-                RUN_FALL_FIRE: begin
-                    run = 0;
-                    note_input();
-                    for (int m = 0; m < 2; m++) if (model.alive[m]) model.run_falls(m, clk);
                 end
             endcase
         end
