@@ -72,7 +72,7 @@ Each whole-channel bench prints its settling error (the change of x's mean betwe
 Simulation cost
 ---------------
 
-A run of ``.ci/run`` on a clean clone took 63 minutes on 8 cores, with ``make restart`` sharing the machine throughout: 8 minutes in ``make all`` (mostly the 13 settle runs, about 200 CPU s each), 2.5 minutes for the comparator's configuration, 53 minutes for the channel's and a few seconds for the ramp cell's. Each bench's wall time, with about eight runs sharing the machine (flow/ci_report.py):
+The clean-clone run of ``.ci/run`` on commit b52ed58 took 56 minutes on 8 cores, on an otherwise idle machine. Each bench's wall time, with about eight runs sharing the machine (flow/ci_report.py in that run):
 
 .. list-table::
    :header-rows: 1
@@ -84,41 +84,56 @@ A run of ``.ci/run`` on a clean clone took 63 minutes on 8 cores, with ``make re
      - Simulated us a run
    * - dnl
      - 1 at tt
-     - 2637
-     - 2637
+     - 2364
+     - 2364
      - 11.47
    * - func
      - 5
-     - 1918
-     - 426
+     - 1656
+     - 370
      - 1.47
    * - gain
      - 5
-     - 1314
-     - 294
-     - 0.97
+     - 813
+     - 175
+     - 0.67
    * - mismatch
      - 30
-     - 4465
-     - 158
-     - 0.47
+     - 4172
+     - 170
+     - 0.47, after an operating point
    * - drift, supply
      - 3 and 5
-     - 770, 1239
-     - 268, 269
+     - 766, 1205
+     - 272, 253
      - 2 x 0.47
    * - power
      - 1 at tt
-     - 290
-     - 290
+     - 275
+     - 275
      - 1.27
+   * - model, model_fit
+     - 5 and 5
+     - 869, 249
+     - 201, 59
+     - block runs, and 0.47 of the channel in model
+   * - jitter
+     - 5
+     - 403
+     - 104
+     - block .noise
    * - clkgen, dac, comp, loop, startup
      - 25
-     - 4353
-     - 419
+     - 3863
+     - 373
      - block benches
+   * - flow, ctrl_bench, ctrl_reset
+     - 1 each
+     - 142, 0.9, 0.6
+     - 142
+     - logic
 
-The channel costs about 230 wall seconds a simulated microsecond with eight runs sharing the machine, so dnl's single run of 11.47 us sets the length of CI. Sign-off starts the runs in the order of the specification's rows, so dnl waited 4.6 minutes for func and gain to free a core, and the clock generator's planted fault took another 4 minutes after the last bench. ``make ci`` therefore runs the three configurations side by side. A second clean-clone run with that change, on an otherwise idle machine, took 62 minutes and ended in the same verdicts: ``make all`` took 9.5 minutes, dnl started 14.5 minutes in and ran 44 minutes, and the planted fault took 4 more. dnl's codes stay in one run, because the specification asks for DNL with the code stepped once per period in one transient; CI's length is cut around that run instead. Starting all 13 settle runs of ``make ic`` at once instead of eight took 6.4 minutes (6.5 minutes in a later run), with each run needing 227 CPU s instead of about 200. Against the 8.3 minutes that two waves took in CI that saves about two minutes, so ``make ic`` now starts them all. The gain bench runs two periods at code 96 instead of five (0.67 us, not 0.97 us), because three of its runs are among the first eight that sign-off starts and dnl waits for the third of them to end. ``make ci`` runs the drawn blocks' configurations at nice 10 (with patience 4), so they use the cores that the channel's benches leave idle. With these changes, and with the model, logic, flow and jitter benches added, a clean-clone run of ``.ci/run`` (commit b52ed58, otherwise idle machine) took 56 minutes: ``make all`` and the tests 7.4 minutes, dnl started 2.9 minutes into sign-off and ran 39.4 minutes, and the two planted faults took 5.3 minutes after it. That is under the 60-minute bound and well over the 30-minute aim, and dnl's single run still sets it. The runs measure from each run's third period, against its 31st before the logic started armed; without that the mismatch bench alone would take about as long as the whole run does now.
+In the earlier CI runs the channel cost about 230 wall seconds a simulated microsecond with eight runs sharing the machine (206 for dnl in the b52ed58 run), so dnl's single run of 11.47 us sets the length of CI. Sign-off starts the runs in the order of the specification's rows, so dnl waited 4.6 minutes for func and gain to free a core, and the clock generator's planted fault took another 4 minutes after the last bench. ``make ci`` therefore runs the three configurations side by side. A second clean-clone run with that change, on an otherwise idle machine, took 62 minutes and ended in the same verdicts: ``make all`` took 9.5 minutes, dnl started 14.5 minutes in and ran 44 minutes, and the planted fault took 4 more. dnl's codes stay in one run, because the specification asks for DNL with the code stepped once per period in one transient; CI's length is cut around that run instead. Starting all 13 settle runs of ``make ic`` at once instead of eight took 6.4 minutes (6.5 minutes in a later run), with each run needing 227 CPU s instead of about 200. Against the 8.3 minutes that two waves took in CI that saves about two minutes, so ``make ic`` now starts them all. The gain bench runs two periods at code 96 instead of five (0.67 us, not 0.97 us), because three of its runs are among the first eight that sign-off starts and dnl waits for the third of them to end. ``make ci`` runs the drawn blocks' configurations at nice 10 (with patience 4), so they use the cores that the channel's benches leave idle. With these changes, and with the model, logic, flow and jitter benches added, a clean-clone run of ``.ci/run`` (commit b52ed58, otherwise idle machine) took 56 minutes: ``make all`` and the tests 7.4 minutes, dnl started 2.9 minutes into sign-off and ran 39.4 minutes, and the two planted faults took 5.3 minutes after it. That is under the 60-minute bound and well over the 30-minute aim, and dnl's single run still sets it. The runs measure from each run's third period, against its 31st before the logic started armed; without that the mismatch bench alone would take about as long as the whole run does now.
 
 Design failures
 ---------------
