@@ -24,6 +24,8 @@ module nepramp_ctrl (
     logic       lost_rise;
     logic       lost_fall;
     logic       load_clk;
+    logic [6:0] code_next;
+    logic       stale;
 
     // Synchronise reset release
     always_ff @(posedge clk or negedge rst_n)
@@ -53,25 +55,30 @@ module nepramp_ctrl (
         if (!rst_n) code_a <= '0;
         else        code_a <= code;
 
-    // Lost fire: a ramp still running at the edge raises force until the falling edge.
+    // Load B once clk and run are both low: after fire, after a forced reset, or with no ramp
+    assign load_clk  = ~(clk | run);
+    assign code_next = code_a > CODE_MAX ? CODE_MAX : code_a;
+
+    always_ff @(posedge load_clk or negedge rst_n)
+        if (!rst_n) code_b <= '0;
+        else        code_b <= code_next;
+
+    // B is stale at an edge when the ramp still runs or B does not hold what it would load.
+    // The second term covers a run fall so close to the edge that B's load pulse is a runt, so
+    // that decision rests on B's own bits and not on the pulse's width.
+    assign stale = run | (code_b != code_next);
+
+    // Lost fire: a stale B raises force until the falling edge, where B loads.
     // lost_rise and lost_fall differ only between those edges, so the XOR cannot glitch.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) lost_rise <= 1'b0;
-        else        lost_rise <= lost_fall ^ run;
+        else        lost_rise <= lost_fall ^ stale;
 
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) lost_fall <= 1'b0;
         else        lost_fall <= lost_rise;
 
     assign force_reset = lost_rise ^ lost_fall;
-
-    // Load B once clk and run are both low: after fire, after a forced reset, or with no ramp
-    assign load_clk = ~(clk | run);
-
-    always_ff @(posedge load_clk or negedge rst_n)
-        if (!rst_n)                 code_b <= '0;
-        else if (code_a > CODE_MAX) code_b <= CODE_MAX;
-        else                        code_b <= code_a;
 
     assign sel  = code_b;
     assign selb = ~code_b;

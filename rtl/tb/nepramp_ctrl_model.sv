@@ -1,10 +1,11 @@
 // Channel control reference model
 
-// Each of two alternatives holds one possible state of the logic. A run fall exactly at a rising
-// edge may be taken either side of it, so the testbench follows both until a check picks one.
+// Each alternative holds one possible state of the logic. A run fall at a rising edge may be taken
+// before it, after it, or before it for register B and after it for the lost-fire decision, so the
+// testbench follows all three until a check picks one.
 module nepramp_ctrl_model;
 
-    localparam int ALTERNATIVES = 2;
+    localparam int ALTERNATIVES = 3;
     localparam int CODE_LIMIT = 111;
     localparam int QUALIFYING_PERIODS = 16;
     localparam int SYNC_STAGES = 2;
@@ -26,7 +27,7 @@ module nepramp_ctrl_model;
     // Start with one alternative, in reset
     function automatic void start();
         alive[0] = 1;
-        alive[1] = 0;
+        for (int m = 1; m < ALTERNATIVES; m++) alive[m] = 0;
         assert_reset(0);
     endfunction
 

@@ -9,6 +9,9 @@ module nepramp_ctrl_tb;
     localparam realtime FIRE_TO_RUN = 4.0;
     localparam realtime FORCED_FALL = 3.0;
     localparam realtime SETTLE = 2.0;
+    // A run fall this close before an edge may be taken either side of it, because register B's
+    // load completes one flip-flop delay after run falls (1 ns in the gate view).
+    localparam realtime LOAD_WINDOW = 1.0;
     localparam real NONE = -1.0;
 
     logic       clk = 0;
@@ -63,14 +66,15 @@ module nepramp_ctrl_tb;
 
     // Compare the outputs with every live alternative
     task automatic check();
-        bit agreed[2];
+        int kept = -1;
         if ($realtime - last_input_change < SETTLE) return;
         case_checks[case_count - 1]++;
-        for (int m = 0; m < 2; m++) agreed[m] = model.alive[m] && model.agrees(m, sel, selb, arm, force_reset);
-        if (agreed[0] || agreed[1]) begin
-            // Keep the alternative that agrees
-            if (!agreed[0]) model.copy(1, 0);
-            model.alive[1] = 0;
+        for (int m = model.ALTERNATIVES - 1; m >= 0; m--)
+            if (model.alive[m] && model.agrees(m, sel, selb, arm, force_reset)) kept = m;
+        if (kept >= 0) begin
+            // Keep the first alternative that agrees
+            if (kept != 0) model.copy(kept, 0);
+            for (int m = 1; m < model.ALTERNATIVES; m++) model.alive[m] = 0;
         end else begin
             case_misses[case_count - 1]++;
             total_misses++;
@@ -103,16 +107,22 @@ module nepramp_ctrl_tb;
         edge_time = $realtime;
 
         // Rising edge, with run falling on it or not
+        // Alternative 0 takes the fall before the edge, 1 after it, and 2 before it for register B
+        // and after it for the lost-fire decision.
         if (run_fall_at_edge) begin
             model.copy(0, 1);
+            model.copy(0, 2);
             model.run_falls(0, 0);
             model.rise(0, code, bias_ok, 0);
             model.rise(1, code, bias_ok, 1);
             model.run_falls(1, 1);
+            model.run_falls(2, 0);
+            model.rise(2, code, bias_ok, 1);
+            model.run_falls(2, 1);
             run = 0;
             clk = 1;
         end else begin
-            for (int m = 0; m < 2; m++) if (model.alive[m]) model.rise(m, code, bias_ok, run);
+            for (int m = 0; m < model.ALTERNATIVES; m++) if (model.alive[m]) model.rise(m, code, bias_ok, run);
             clk = 1;
         end
         note_input();
@@ -146,7 +156,8 @@ module nepramp_ctrl_tb;
                 RUN_FALL_FORCED, RUN_FALL_FIRE: begin
                     run = 0;
                     note_input();
-                    for (int m = 0; m < 2; m++) if (model.alive[m]) model.run_falls(m, clk);
+                    if (kind == RUN_FALL_FIRE && PERIOD - at <= LOAD_WINDOW) run_fall_at_edge = 1;
+                    else for (int m = 0; m < model.ALTERNATIVES; m++) if (model.alive[m]) model.run_falls(m, clk);
                 end
                 DECIDE_RAMP: begin
                     // The clock generator starts the ramp when arm was high at the edge and force stays low
@@ -165,12 +176,12 @@ module nepramp_ctrl_tb;
                 RESET_ASSERT: begin
                     rst_n = 0;
                     note_input();
-                    for (int m = 0; m < 2; m++) model.assert_reset(m);
+                    for (int m = 0; m < model.ALTERNATIVES; m++) model.assert_reset(m);
                 end
                 RESET_RELEASE: begin
                     rst_n = 1;
                     note_input();
-                    for (int m = 0; m < 2; m++) model.release_reset(m);
+                    for (int m = 0; m < model.ALTERNATIVES; m++) model.release_reset(m);
                 end
                 CODE_CHANGE: begin
                     code = code_next;
@@ -183,7 +194,7 @@ module nepramp_ctrl_tb;
                 CLK_FALL: begin
                     clk = 0;
                     note_input();
-                    for (int m = 0; m < 2; m++) if (model.alive[m]) model.fall(m, run);
+                    for (int m = 0; m < model.ALTERNATIVES; m++) if (model.alive[m]) model.fall(m, run);
                 end
             endcase
         end
@@ -232,6 +243,7 @@ module nepramp_ctrl_tb;
         reset_and_arm(20, 1);
         offsets = '{-2.0, -1.0, -0.5, -0.25, -0.1, -0.01, -0.001, 0.0, 0.001, 0.01, 0.1, 0.25, 0.5, 1.0, 2.0};
         foreach (offsets[i]) begin
+            $display("ctrl_bench: run falls %0.3f ns from the edge at %0.1f ns", offsets[i], $realtime + PERIOD);
             period(30 + 5 * i, 1, PERIOD + offsets[i]);
             period(90 - 5 * i, 1);
             period(10 + i, 1);
