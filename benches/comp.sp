@@ -16,24 +16,30 @@ vramp rampsrc 0 pwl(0 0 20n 0 30n 0.06 31n 0 120n 0 182n 0.372 183n 0 220n 0 315
 rramp rampsrc ramp 1k
 cramp ramp 0 2p
 
-* threshold taps of a 30 kOhm string, each behind its own Thevenin resistance, one a period
-vt2 t2 0 0.009375
-rt2 t2 t2r 461
-vt66 t66 0 0.309375
-rt66 t66 t66r 7.49k
-vt113 t113 0 0.5296875
-rt113 t113 t113r 3.10k
-vts tstiff 0 0.309375
-vc2 c2 0 pwl(0 1 110n 1 110.1n 0)
-vc66 c66 0 pwl(0 0 110n 0 110.1n 1 210n 1 210.1n 0)
-vc113 c113 0 pwl(0 0 210n 0 210.1n 1 317n 1 317.1n 0)
-vcs cs 0 pwl(0 0 317n 0 317.1n 1)
-s2 t2r vth c2 0 swtap
-s66 t66r vth c66 0 swtap
-s113 t113r vth c113 0 swtap
+* reference through 1 kOhm with the current source's decoupling, and the one string on it
+vvref vrefsrc 0 0.6
+rvref vrefsrc vref 1k
+xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* string at taps 2, 66 and 113, one leaf on a period, then none during the stiff period
+.include benches/dac_string.spice
+xstring vdd 0 vref sel2 sel66 sel113 vth dac_string
+vsel2 s2 0 dc 0 pwl(0 {vdd} 110n {vdd} 110.2n 0)
+vsel66 s66 0 dc 0 pwl(0 0 110.3n 0 110.5n {vdd} 210n {vdd} 210.2n 0)
+vsel113 s113 0 dc 0 pwl(0 0 210.3n 0 210.5n {vdd} 317n {vdd} 317.2n 0)
+rsel2 s2 sel2 1k
+rsel66 s66 sel66 1k
+rsel113 s113 sel113 1k
+cwvth vth 0 20f
+
+* test current for the source resistance, zero in the transient
+itest vth 0 dc 0 ac 1
+
+* stiff tap 66 for the last period, set to the tap's own level before the transient
+vts tstiff 0 0
+vcs cs 0 pwl(0 0 317.3n 0 317.4n 1)
 sst tstiff vth cs 0 swtap
 .model swtap sw vt=0.5 vh=0.1 ron=1 roff=1e12
-cth vth 0 0.1p
 
 * device under test and its load, the clock generator's nand2 and the wires to it
 xdut vddc 0 ramp vth vgp vgc fire nepramp_comp
@@ -46,21 +52,66 @@ vtapn tapn 0 0.2
 xloadn firen vdd 0 0 vdd vdd nloadn sky130_fd_sc_hd__nand2_2
 cfiren firen 0 15f
 
-* copy whose ramp pin is driven at 6 mV/ns below a stiff tap 66
+* copy whose ramp pin is driven at 6 mV/ns to 9.4 mV below a stiff tap 66
+* The deck moves vthi and the ramp's end to tap 66's own level before the transient.
 vrampi rampi 0 pwl(0 0 20n 0 70n 0.3)
-vthi vthi 0 0.309375
+vthi vthi 0 0
 xcin vddi 0 rampi vthi vgp vgc firei nepramp_comp
 xloadi firei vdd 0 0 vdd vdd nloadi sky130_fd_sc_hd__nand2_2
 cfirei firei 0 15f
 
 .csparam vhalf = {vdd/2}
+.csparam vselect = {vdd}
 
 .control
 set num_threads=1
+
+* level and source resistance of each tap at the vth pin, one leaf on at a time
+foreach tap 2 66 113
+  alter vsel$tap dc = $&vselect
+  op
+  let position = -1
+  let position = 128*v(vth)/v(vref)
+  if abs(position - $tap) gt 0.5
+    echo "error: tap $tap reads $&position/128 of vref"
+    quit 1
+  end
+  let level = v(vth)
+  set level$tap = "$&level"
+  ac lin 1 1e3 1e3
+  let ohms = -1
+  let ohms = -real(v(vth))
+  if ohms le 0
+    echo "error: no source resistance at tap $tap"
+    quit 1
+  end
+  set ohms$tap = "$&ohms"
+  alter vsel$tap dc = 0
+end
+echo "tap2_v = $level2"
+echo "tap66_v = $level66"
+echo "tap113_v = $level113"
+let kohm2 = $ohms2/1e3
+let kohm66 = $ohms66/1e3
+let kohm113 = $ohms113/1e3
+echo "tap2_kohm = $&kohm2"
+echo "tap66_kohm = $&kohm66"
+echo "tap113_kohm = $&kohm113"
+
+* tap 2 selected at the start, the stiff source and the copy's ramp end at tap 66's level
+* ngspice starts a transient from a source's dc value where one is given, not from its pwl, so
+* tap 2's select gets its dc value back.
+alter vsel2 dc = $&vselect
+alter vts dc = $level66
+alter vthi dc = $level66
+let rampend = $level66 - 0.009375
+let tend = 20e-9 + rampend/6e6
+alter @vrampi[pwl] = [ 0 0 20e-9 0 $&tend $&rampend ]
+
 save v(ramp) v(vth) v(fire) v(firen) v(vgp) v(vgc) i(vdut) i(vrampi)
 tran 10p 420n 0 20p
 
-* crossings of the ramp through each unloaded tap, and fire's rising edges
+* crossings of the ramp through each quiet tap level, and fire's rising edges
 let tc1 = -1
 let tc2 = -1
 let tc3 = -1
@@ -69,10 +120,10 @@ let tf1 = -1
 let tf2 = -1
 let tf3 = -1
 let tf4 = -1
-meas tran tc1 when v(ramp)=0.009375 rise=1 td=15n
-meas tran tc2 when v(ramp)=0.309375 rise=1 td=115n
-meas tran tc3 when v(ramp)=0.5296875 rise=1 td=215n
-meas tran tc4 when v(ramp)=0.309375 rise=1 td=321n
+meas tran tc1 when v(ramp)=$level2 rise=1 td=15n
+meas tran tc2 when v(ramp)=$level66 rise=1 td=115n
+meas tran tc3 when v(ramp)=$level113 rise=1 td=215n
+meas tran tc4 when v(ramp)=$level66 rise=1 td=321n
 meas tran tf1 when v(fire)=vhalf rise=1 td=15n
 meas tran tf2 when v(fire)=vhalf rise=1 td=115n
 meas tran tf3 when v(fire)=vhalf rise=1 td=215n
@@ -97,15 +148,17 @@ let spread = (dmax - dmin) * 1e3
 echo "delay_spread_ps = $&spread"
 echo "delay_ns_tap66_stiff = $&d66s"
 
-* effective vth-side capacitance from the mid-scale source
-let cin = (d66 - d66s) * 1e-9 / 7.49e3 * 1e15
+* effective vth-side capacitance behind tap 66's own source resistance
+let cin = (d66 - d66s) * 1e-9 / $ohms66 * 1e15
 let bow = (d66 - d66s) / 0.78125
 echo "vth_cin_ff = $&cin"
 echo "vth_bow_lsb = $&bow"
 
 * ramp-side input capacitance, 0.25 to 0.05 V below the tap
 let ramp_cin = -1
-meas tran iramp avg i(vrampi) from=29.896n to=63.229n
+let window_start = 20e-9 + ($level66 - 0.25)/6e6
+let window_end = 20e-9 + ($level66 - 0.05)/6e6
+meas tran iramp avg i(vrampi) from=$&window_start to=$&window_end
 let ramp_cin = -iramp / 6e6 * 1e15
 if ramp_cin le 0
   echo "error: no current into the ramp pin"

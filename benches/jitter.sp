@@ -10,18 +10,15 @@ xrchk rchk 0 0 sky130_fd_pr__res_high_po w=0.35 l=10
 * absolute temperature for 4kT
 btk tk 0 v=temper+273.15
 
-* threshold on tap 113, the string's two legs from vref and the leaf and column switches
-* Each leg is one resistor of the string's unit kind sized to 15 and 113 units at tt, so the tap
-* sees the string's Thevenin resistance and its noise.
+* threshold on tap 113 of the string model, with vref through 1 kOhm and its decoupling
+* The select's 1 kOhm is noiseless, so the threshold's noise is the string's and the switches' own.
 vvref vrefsrc 0 0.6
 rvref vrefsrc vref 1k
 xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xtop vref t113 0 sky130_fd_pr__res_high_po w=1.41 l=3.11
-xbottom t113 0 0 sky130_fd_pr__res_high_po w=1.41 l=31.36
-xleaf bus vdd t113 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
-xcolumn vth vdd bus 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
-cwbus bus 0 22.5f
-cwvth vth 0 50f
+.include benches/dac_string.spice
+xstring vdd 0 vref 0 0 sel113 vth dac_string
+rsel113 vdd sel113 1k noisy=0
+cwvth vth 0 20f
 
 * loop current and the mirror's gate and cascode bias, as in the channel
 .include benches/comp_bias.spice
@@ -214,8 +211,22 @@ noise v(xdut.d3a, xdut.d3b) vhold dec 40 1e3 10e9 1
 setplot previous
 let band = 0.5/($delay*1e-9)
 let inside = frequency le band
-let threshold = onoise_r.xtop.rhead^2 + onoise_r.xtop.rbody^2 + onoise_r.xbottom.rhead^2 + onoise_r.xbottom.rbody^2
-let threshold = threshold + onoise.m.xleaf.msky130_fd_pr__nfet_01v8^2 + onoise.m.xcolumn.msky130_fd_pr__nfet_01v8^2 + onoise_rvref^2
+
+* threshold's part, from vref's resistor, the switches and every strip of the string
+let threshold = onoise_rvref^2 + onoise.m.xstring.xcolumn.msky130_fd_pr__nfet_01v8^2
+foreach leaf 2 66 113
+  let threshold = threshold + onoise.m.xstring.xleaf{$leaf}.msky130_fd_pr__nfet_01v8^2
+end
+let index = 0
+while index lt 128
+  set unit = "$&index"
+  foreach strip 0 1 2
+    let threshold = threshold + onoise_r.xstring.xu{$unit}.xr{$strip}.rhead^2 + onoise_r.xstring.xu{$unit}.xr{$strip}.rbody^2
+  end
+  let index = index + 1
+end
+
+* input-referred totals in the band
 let total_sq = integ(inside*(onoise_spectrum/{$acplot}.gain)^2)
 let string_sq = integ(inside*threshold/{$acplot}.gain^2)
 let last = length(total_sq) - 1
