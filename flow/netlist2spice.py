@@ -20,6 +20,16 @@ def spice_net(name):
     return name
 
 
+def spice_instance(name):
+    # Drop the brackets of escaped register names (code_a[0]$_DFF_PN0_) and turn $ and dots into
+    # underscores, so that an instance path reads the same in every SPICE.
+    name = re.sub(r"\[(\d+)\]", r"\1", name.strip().lstrip("\\"))
+    name = re.sub(r"[.$]", "_", name)
+    if not re.fullmatch(r"\w+", name):
+        raise ValueError(f"instance name not understood: {name!r}")
+    return name
+
+
 def kit_ports(spice_library):
     ports = {}
     with open(spice_library) as handle:
@@ -40,7 +50,7 @@ def parse_verilog(text):
     order = [spice_net(port) for port in port_text.split(",") if port.strip()]
 
     widths = {}
-    for kind, msb, lsb, names in re.findall(r"\b(input|output)\s*(?:\[(\d+):(\d+)\])?\s*([^;]+);", body):
+    for kind, msb, lsb, names in re.findall(r"\b(input|output)\b\s*(?:\[(\d+):(\d+)\])?\s*([^;]+);", body):
         for port in names.split(","):
             widths[spice_net(port)] = (int(msb), int(lsb)) if msb else None
     ports = []
@@ -66,7 +76,10 @@ def parse_verilog(text):
         connections = {}
         for pin, net in re.findall(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)", pins):
             connections[pin] = spice_net(net) if net else None
-        cells.append((cell, spice_net(instance.replace(".", "_")), connections))
+        cells.append((cell, spice_instance(instance), connections))
+    names = [instance.lower() for _, instance, _ in cells]
+    if len(set(names)) < len(names):
+        raise ValueError("two instances have the same SPICE name")
     unknown = re.findall(r"^\s*(?!input|output|wire|assign|sky130_fd_sc_hd__)(\w+)\s+\\?\S+\s*\(", body, flags=re.M)
     if unknown:
         raise ValueError(f"instances of cells that are not kit cells: {sorted(set(unknown))}")
