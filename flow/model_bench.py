@@ -169,7 +169,8 @@ def main(argv=None):
         p, ramp_run = block_fits(env, folder, cpu)
         print_parameters(p, ramp_run)
 
-        # the model's own figures, and its delay of every code for the datasheet's plot
+        # the model's own figures, its delay of every code for the datasheet's plot, and its parameters
+        p.save(folder / "model_parameters.json")
         delays = model.delays_ns(p)
         (folder / "model_delays.txt").write_text(
             "code delay_ns\n" + "".join(f"{code} {delay:.6f}\n" for code, delay in enumerate(delays)))

@@ -1,6 +1,7 @@
 """Delay model of one channel"""
 
 import dataclasses
+import json
 
 import numpy as np
 
@@ -55,6 +56,23 @@ class Parameters:
 
     def replace(self, **changes):
         return dataclasses.replace(self, **changes)
+
+    def save(self, path):
+        fields = dataclasses.asdict(self) | {"vth_code_v": [float(value) for value in self.vth_code_v]}
+        with open(path, "w") as handle:
+            json.dump(fields, handle, indent=1)
+
+    @classmethod
+    def load(cls, path):
+        with open(path) as handle:
+            fields = json.load(handle)
+        names = {field.name for field in dataclasses.fields(cls)}
+        if set(fields) != names:
+            raise ValueError(f"{path}: fields differ from the model's: {sorted(set(fields) ^ names)}")
+        fields["vth_code_v"] = np.asarray(fields["vth_code_v"], dtype=float)
+        if fields["vth_code_v"].shape != (len(CODES),):
+            raise ValueError(f"{path}: vth_code_v needs one level for each of codes 0 to {CODES[-1]}")
+        return cls(**fields)
 
 
 SCALARS = [field.name for field in dataclasses.fields(Parameters) if field.name != "vth_code_v"]
@@ -202,3 +220,32 @@ def spread_terms_ns(p, sigmas, code=96, relative_step=1e-3):
         moved = delay_ns(p.replace(**{name: value + step}), code)
         terms[name] = (moved - centre) / step * sigma
     return terms
+
+
+# spread across channels from the blocks' mismatch runs
+# A string tap's random error grows as sqrt(k (N - k)) along the string, so the string's sigma,
+# measured at one tap, is scaled to each code's tap.
+
+def string_sigma_mv(sigma_mv, measured_tap, code):
+    tap = min(code + PEDESTAL, 113)
+    return sigma_mv * np.sqrt(tap * (UNITS - tap) / (measured_tap * (UNITS - measured_tap)))
+
+
+def block_sigmas(p, blocks, code):
+    """Parameter sigmas at one code from the block runs' sigmas.
+
+    blocks holds mirror_pct (mirror output against its reference), ota_mv (OTA input offset),
+    comp_mv (comparator input offset), string_mv and string_tap (a tap's error and that tap), and
+    caps_pct (2 Csc against Cr)."""
+    return {
+        "mirror_ratio": blocks["mirror_pct"] / 100 * p.mirror_ratio,
+        "ota_offset_mv": blocks["ota_mv"],
+        "comp_offset_mv": blocks["comp_mv"],
+        "tap_offset_mv": string_sigma_mv(blocks["string_mv"], blocks["string_tap"], code),
+        "csc_pf": blocks["caps_pct"] / 100 * p.csc_pf,
+    }
+
+
+def channel_spread_ns(p, blocks, codes=CODES):
+    """Delay sigma across channels at each code, the blocks' mismatch taken as independent."""
+    return np.array([delay_sigma_ns(p, block_sigmas(p, blocks, int(code)), int(code)) for code in codes])

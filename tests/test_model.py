@@ -1,5 +1,6 @@
 """Known-answer tests of the delay model and its fits"""
 
+import json
 import subprocess
 import sys
 from pathlib import Path
@@ -127,6 +128,57 @@ def test_delay_sigma_from_block_sigmas():
         np.hypot(ramp * 0.003, 1.5 / slope), rel=1e-3)
     with pytest.raises(KeyError):
         model.delay_sigma_ns(p, {"mirror": 0.003})
+
+
+
+BLOCKS = {"mirror_pct": 0.0, "ota_mv": 0.0, "comp_mv": 0.0, "string_mv": 0.0, "string_tap": 98, "caps_pct": 0.0}
+
+
+def test_string_sigma_grows_as_root_k_times_n_less_k():
+    print("model: a string sigma of 0.2 mV at tap 98 scales to taps 2, 64 and 113")
+    assert delay.string_sigma_mv(0.2, 98, 96) == pytest.approx(0.2, rel=1e-12)
+    assert delay.string_sigma_mv(0.2, 98, 62) == pytest.approx(0.2 * np.sqrt(64 * 64 / (98 * 30)), rel=1e-12)
+    assert delay.string_sigma_mv(0.2, 98, 0) == pytest.approx(0.2 * np.sqrt(2 * 126 / (98 * 30)), rel=1e-12)
+    assert delay.string_sigma_mv(0.2, 98, 111) == pytest.approx(0.2 * np.sqrt(113 * 15 / (98 * 30)), rel=1e-12)
+
+
+def test_channel_spread_from_block_runs():
+    print("model: 1 mV of comparator offset is 0.2 ns at every code, 1% of mirror ratio 1% of the ramp")
+    p = plain()
+    comparator = model.channel_spread_ns(p, BLOCKS | {"comp_mv": 1.0})
+    assert np.allclose(comparator, 1.0 / 5.0, rtol=1e-3)
+    mirror = model.channel_spread_ns(p, BLOCKS | {"mirror_pct": 1.0}, codes=[16, 96])
+    ramps = [model.ramp_time_ns(p, p.vth_code_v[code]) for code in (16, 96)]
+    assert mirror == pytest.approx([0.01 * ramp for ramp in ramps], rel=2e-3)
+    both = model.channel_spread_ns(p, BLOCKS | {"comp_mv": 1.0, "mirror_pct": 1.0}, codes=[96])[0]
+    assert both == pytest.approx(np.hypot(0.2, 0.01 * ramps[1]), rel=2e-3)
+
+    # 2 Csc against Cr also moves the share a, so 1% moves the current by a little more than 1%
+    caps = model.channel_spread_ns(p, BLOCKS | {"caps_pct": 1.0}, codes=[96])[0]
+    assert 0.01 * ramps[1] < caps < 0.011 * ramps[1]
+    with pytest.raises(KeyError):
+        model.channel_spread_ns(p, {"comp_mv": 1.0})
+
+
+def test_parameters_round_trip_and_fail_on_a_missing_field(tmp_path):
+    print("model: parameters saved and read back, and a file missing a field or a code fails")
+    p = plain(ota_offset_mv=1.25)
+    p.save(tmp_path / "p.json")
+    again = model.Parameters.load(tmp_path / "p.json")
+    assert again.ota_offset_mv == 1.25
+    assert np.array_equal(again.vth_code_v, p.vth_code_v)
+    text = (tmp_path / "p.json").read_text()
+    (tmp_path / "short.json").write_text(text.replace('"csc_pf"', '"csc"'))
+    with pytest.raises(ValueError):
+        model.Parameters.load(tmp_path / "short.json")
+    fields = json.loads(text)
+    fields["vth_code_v"] = fields["vth_code_v"][:100]
+    (tmp_path / "codes.json").write_text(json.dumps(fields))
+    with pytest.raises(ValueError):
+        model.Parameters.load(tmp_path / "codes.json")
+    (tmp_path / "garbled.json").write_text(text[: len(text) // 2])
+    with pytest.raises(ValueError):
+        model.Parameters.load(tmp_path / "garbled.json")
 
 
 # fits from synthetic records
