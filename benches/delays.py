@@ -78,8 +78,8 @@ def periods(columns, start=START):
         if edge < start:
             continue
         inside = outs[(outs >= edge) & (outs < following)]
-        row = {"edge": edge, "code": min(sampled[index - 1], 111), "out_edges": len(inside),
-               "delay": inside[0] - edge if len(inside) else None}
+        row = {"edge": edge, "following": following, "code": min(sampled[index - 1], 111),
+               "out_edges": len(inside), "delay": inside[0] - edge if len(inside) else None}
         if "xchan.x" in columns:
             window = (time > edge) & (time < following)
             if np.count_nonzero(window) > 2:
@@ -316,6 +316,97 @@ def restart_figures(columns, stop, restart, tolerance=2e-9, runt=5e-9):
     }
 
 
+def find_step(columns):
+    """Start of a step or ramp on the reference source, with its levels before and after."""
+    if "vref_src" not in columns:
+        raise RecordError("the record lacks vref_src")
+    level = columns["vref_src"]
+    before, after = float(level[0]), float(level[-1])
+    if abs(after - before) < 1e-4:
+        raise RecordError(f"vref_src does not step ({before:.4f} V to {after:.4f} V)")
+
+    # start where the source has moved 0.1% of the way, so that a slow ramp counts from its beginning
+    found = crossings(columns["time"], level, before + 0.001 * (after - before), rising=after > before)
+    if len(found) != 1:
+        raise RecordError(f"vref_src leaves its first level {len(found)} times, not once")
+    return float(found[0]), before, after
+
+
+def edge_figures(rows, rises, falls, reference, tolerance, runt):
+    """Edge counts over some periods, with every out edge judged against one reference delay."""
+    widths, shifts = [], []
+    for row in rows:
+        inside = rises[(rises >= row["edge"]) & (rises < row["following"])]
+        for rise in inside:
+            shifts.append(rise - row["edge"] - reference)
+            after = falls[falls > rise]
+            if len(after):
+                widths.append(after[0] - rise)
+    if not widths:
+        raise RecordError("no whole out pulse in the periods")
+    return {
+        "lost_periods": sum(1 for row in rows if row["out_edges"] == 0),
+        "double_periods": sum(1 for row in rows if row["out_edges"] > 1),
+        "runt_pulses": sum(1 for width in widths if width < runt),
+        "off_edges": sum(1 for shift in shifts if abs(shift) > tolerance),
+        "least_width_ns": min(widths) * 1e9,
+        "worst_shift_lsb": max(shifts, key=abs) / LSB,
+    }
+
+
+def vref_step_figures(columns, tolerance=0.5 * LSB, runt=5e-9, tail=5):
+    """Out edges at one code across a step on the reference, judged against the settled delay before it."""
+    step, level_before, level_after = find_step(columns)
+    rows = periods(columns)
+    time = columns["time"]
+    half = 0.5 * np.max(columns["clk"])
+    rises = crossings(time, columns["out"], half)
+    falls = crossings(time, columns["out"], half, rising=False)
+    if len({row["code"] for row in rows}) != 1:
+        raise RecordError("the code changes during the run")
+
+    # take the settled delays from the last two periods before the step and the last two of the run
+    before = [row for row in rows if row["following"] <= step]
+    after = [row for row in rows if row["following"] > step]
+    if len(before) < 2 or len(after) < tail + 2:
+        raise RecordError(f"{len(before)} periods before the step and {len(after)} after it are too few")
+    ends = before[-2:] + after[-2:]
+    if any(row["out_edges"] != 1 for row in ends):
+        raise RecordError("a period that sets a settled delay does not have exactly one out edge")
+    delay_before = float(np.mean([row["delay"] for row in before[-2:]]))
+    delay_after = float(np.mean([row["delay"] for row in after[-2:]]))
+
+    # find the last period off the new settled delay, whose next edge ends the recovery
+    last_bad = None
+    for index, row in enumerate(after):
+        inside = rises[(rises >= row["edge"]) & (rises < row["following"])]
+        if row["out_edges"] != 1 or np.any(np.abs(inside - row["edge"] - delay_after) > tolerance):
+            last_bad = index
+    if last_bad is not None and last_bad >= len(after) - 2:
+        raise RecordError("the periods that set the new settled delay are still off it")
+    recover = 0.0 if last_bad is None else after[last_bad + 1]["edge"] + after[last_bad + 1]["delay"] - step
+
+    figures = {"step_mv": (level_after - level_before) * 1e3, "step_pct": (level_after / level_before - 1) * 100,
+               "step_us": step * 1e6, "code": rows[0]["code"], "delay_before_ns": delay_before * 1e9,
+               "delay_after_ns": delay_after * 1e9, "settled_shift_lsb": (delay_after - delay_before) / LSB}
+    for prefix, chosen in (("run", rows), ("step", after)):
+        found = edge_figures(chosen, rises, falls, delay_before, tolerance, runt)
+        figures.update({f"{prefix}_{name}": value for name, value in found.items()})
+    figures["recover_us"] = recover * 1e6
+
+    # check how far the loop and the delay still move over the last periods
+    means = [row.get("x_mean") for row in (before[0], before[-1], after[-1 - tail], after[-1])]
+    if any(mean is None for mean in means):
+        raise RecordError("no x record for the loop's settling")
+    if after[-1 - tail]["out_edges"] != 1:
+        raise RecordError(f"the period {tail} before the last does not have exactly one out edge")
+    figures["x_change_pct"] = (means[3] / means[1] - 1) * 100
+    figures["x_end_drift_pct"] = abs(means[3] - means[2]) / abs(means[3]) * 100
+    figures["delay_end_drift_lsb"] = (after[-1]["delay"] - after[-1 - tail]["delay"]) / LSB
+    figures["settle_error_pct"] = abs(means[0] - means[1]) / abs(means[1]) * 100
+    return figures
+
+
 SINGLE_RECORD = {
     "func": function_figures,
     "gain": lambda rows: {"error_pct": gain_error_pct(code_delays(rows)), "bad_periods": bad_periods(rows)},
@@ -350,6 +441,8 @@ def figures_for(mode, folder, stop=None, restart=None):
         if stop is None or restart is None:
             raise RecordError("restart needs the clock stop and restart times")
         figures = restart_figures(load(folder / "edges.txt"), stop, restart)
+    elif mode == "vref_step":
+        figures = vref_step_figures(load(folder / "edges.txt"))
     else:
         raise RecordError(f"unknown mode {mode}")
     return figures
@@ -357,7 +450,7 @@ def figures_for(mode, folder, stop=None, restart=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=[*SINGLE_RECORD, "drift", "supply", "restart"])
+    parser.add_argument("mode", choices=[*SINGLE_RECORD, "drift", "supply", "restart", "vref_step"])
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--stop", type=float, help="clock stop time in seconds (restart)")
     parser.add_argument("--restart", type=float, help="clock restart time in seconds (restart)")

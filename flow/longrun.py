@@ -15,6 +15,15 @@ LEAVES = ["circuits/nepramp_ota.spice", "circuits/nepramp_isrc.spice", "circuits
           "circuits/nepramp_dac.spice", "circuits/nepramp_comp.spice", "circuits/nepramp_clkgen.spice",
           "build/ctrl/nepramp_ctrl.spice"]
 
+# cells with a layout, whose extracted netlists --drawn reads
+DRAWN = {"nepramp_comp", "nepramp_ramp"}
+
+
+def drawn(leaf, folder):
+    """A leaf's extracted netlist where the cell is drawn, else its schematic."""
+    extracted = folder.resolve() / Path(leaf).name
+    return str(extracted) if Path(leaf).stem in DRAWN else leaf
+
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
@@ -24,14 +33,22 @@ def main():
     parser.add_argument("--seed", type=int, help="draw this mismatch sample")
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
                         help="give a .param of the deck another value")
+    parser.add_argument("--drawn", metavar="FOLDER",
+                        help="take the drawn cells' extracted netlists (CELL.spice) from this folder")
     parser.add_argument("--post", nargs=argparse.REMAINDER, default=[],
                         help="command run in the project's root after the deck, with the run folder appended")
     args = parser.parse_args()
     entry = kit.corner(args.corner)
     folder = ROOT / args.out / Path(args.deck).stem / args.corner
+    leaves = LEAVES
+    if args.drawn:
+        leaves = [drawn(leaf, Path(args.drawn)) for leaf in LEAVES]
     print(f"longrun: {args.deck} at {args.corner} in {folder}", flush=True)
+    for leaf in leaves:
+        if leaf not in LEAVES:
+            print(f"longrun: extracted {leaf}", flush=True)
     started = time.time()
-    deck = kit.compose(ROOT / args.deck, entry, LEAVES, args.seed)
+    deck = kit.compose(ROOT / args.deck, entry, leaves, args.seed)
     for setting in args.set:
         name, _, value = setting.partition("=")
         deck, count = re.subn(rf"^\.param {re.escape(name)} = .*$", f".param {name} = {value}", deck, flags=re.M)
@@ -41,6 +58,9 @@ def main():
     log = kit.run(deck, folder)
     if re.search(r"^\s*error", log, flags=re.M | re.I):
         print(f"longrun: ngspice reported an error, see {folder}/run.log")
+        return 1
+    if re.search(r"transient op", log, flags=re.I):
+        print(f"longrun: the operating point failed and ngspice started from a transient one, see {folder}/run.log")
         return 1
     print(f"longrun: simulated in {time.time() - started:.0f} s", flush=True)
     if args.post:

@@ -11,6 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "sizing"))
 import kit  # noqa: E402
+from longrun import drawn  # noqa: E402
 
 ROOT = kit.ROOT
 SEEDS = range(1, 31)
@@ -78,9 +79,6 @@ CAPACITORS = {
     "xcr": "circuits/nepramp_ramp.spice",
 }
 
-# cells with a layout, whose extracted netlists --drawn reads
-DRAWN = {"nepramp_comp", "nepramp_ramp"}
-
 # signs of a failed or silently replaced operating point
 FAILURES = re.compile(r"transient op|aborted|no such vector|not converge|singular matrix|^error:", re.I | re.M)
 
@@ -97,12 +95,6 @@ def check_capacitors(deck):
     for instance, path in CAPACITORS.items():
         if size(deck, instance) != size(path, instance):
             raise SystemExit(f"{deck}: {instance} is {size(deck, instance)}, {path} has {size(path, instance)}")
-
-
-def drawn(leaf, folder):
-    """A leaf's extracted netlist where the cell is drawn, else its schematic."""
-    extracted = folder.resolve() / Path(leaf).name
-    return str(extracted) if Path(leaf).stem in DRAWN else leaf
 
 
 def deck_text(part, seed, entry):
@@ -164,6 +156,21 @@ def check_repeat(part, entry, out):
     print(f"{part['name']}: seed {SEEDS[0]} repeats", flush=True)
 
 
+def split(corner, out, jobs, names=None, extracted=None):
+    """Each part's sigma over the seeds, the drawn cells extracted where a folder is given."""
+    entry = kit.corner(corner)
+    parts = [part for part in PARTS if not names or part["name"] in names]
+    if extracted:
+        parts = [dict(part, leaves=[drawn(leaf, Path(extracted)) for leaf in part["leaves"]]) for part in parts]
+    unknown = set(names or []) - {part["name"] for part in PARTS}
+    if unknown or not parts:
+        raise SystemExit(f"unknown parts: {' '.join(sorted(unknown))}")
+    check_capacitors("benches/sigma_caps.sp")
+    rows = [run_part(part, entry, out, jobs) for part in parts]
+    check_repeat(parts[-1], entry, out)
+    return rows
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "build" / "sigma"))
@@ -173,19 +180,8 @@ def main():
     parser.add_argument("--drawn", metavar="FOLDER",
                         help="take the drawn cells' extracted netlists (CELL.spice) from this folder")
     args = parser.parse_args()
-    out = Path(args.out).resolve()
-    entry = kit.corner(args.corner)
-    parts = [part for part in PARTS if not args.parts or part["name"] in args.parts]
-    if args.drawn:
-        parts = [dict(part, leaves=[drawn(leaf, Path(args.drawn)) for leaf in part["leaves"]]) for part in parts]
-    unknown = set(args.parts or []) - {part["name"] for part in PARTS}
-    if unknown or not parts:
-        raise SystemExit(f"unknown parts: {' '.join(sorted(unknown))}")
-    check_capacitors("benches/sigma_caps.sp")
-
     try:
-        rows = [run_part(part, entry, out, args.jobs) for part in parts]
-        check_repeat(parts[-1], entry, out)
+        rows = split(args.corner, Path(args.out).resolve(), args.jobs, args.parts, args.drawn)
     except RuntimeError as failure:
         print(f"error: {failure}", flush=True)
         return 1

@@ -229,3 +229,111 @@ def test_long_run_needs_periods(tmp_path):
     print("long: a record with too few measured periods fails")
     records.write(tmp_path / "edges.txt", 0.47e-6, linear(3e-9), [96] * 10)
     assert delays.main(["long", str(tmp_path)]) == 1
+
+
+STEP = (0.5e-6, 0.6, 0.624)
+STEP_BASE = 3e-9 + 111 * LSB
+
+
+def step_delay(changes):
+    """Code 111 delays moved by the given LSB at some period indices, and by 0.3 LSB from index 14 on."""
+    def delay(index, code):
+        return STEP_BASE + (changes.get(index, 0.3 if index >= 14 else 0.0)) * LSB
+    return delay
+
+
+def step_x(index):
+    return 0.6 if index < 4 else 0.624 + 0.0006 * (index - 29)
+
+
+def test_vref_step_counts_lost_runt_and_late_edges(tmp_path):
+    print("vref_step: a lost period, a 2 ns runt, a late and an early edge after the step")
+    records.write(tmp_path / "edges.txt", 3.07e-6, step_delay({10: 1.5, 12: -0.8}), [111] * 40,
+                  x_means=step_x, extra_out={8: 2e-9}, drop_out={6}, vref_step=STEP)
+    figures = delays.figures_for("vref_step", tmp_path)
+    assert figures["step_mv"] == pytest.approx(24.0, abs=0.01)
+    assert figures["step_us"] == pytest.approx(0.5, abs=0.0001)
+    assert figures["delay_before_ns"] == pytest.approx(STEP_BASE * 1e9, abs=0.005)
+    assert figures["settled_shift_lsb"] == pytest.approx(0.3, abs=0.01)
+    for prefix in ("run", "step"):
+        assert figures[f"{prefix}_lost_periods"] == 1
+        assert figures[f"{prefix}_double_periods"] == 1
+        assert figures[f"{prefix}_runt_pulses"] == 1
+        # the runt's second rise 5.1 ns late, the 1.5 LSB late edge and the 0.8 LSB early edge
+        assert figures[f"{prefix}_off_edges"] == 3
+        # out changes take 200 ps, so a runt is 0.1 ns wider at half swing than its nominal width
+        assert figures[f"{prefix}_least_width_ns"] == pytest.approx(2.1, abs=0.01)
+    # edge 12 is the last one off the new delay, so edge 13 at 1.35 us is the first one back
+    assert figures["recover_us"] == pytest.approx(1.35 + STEP_BASE * 1e6 - 0.5, abs=0.001)
+    assert figures["x_change_pct"] == pytest.approx(4.0, abs=0.01)
+    assert figures["x_end_drift_pct"] == pytest.approx(0.003 / 0.624 * 100, abs=0.005)
+    assert figures["settle_error_pct"] == pytest.approx(0.0, abs=0.001)
+
+
+def test_vref_step_picks_the_worst_in_either_order(tmp_path):
+    print("vref_step: runts of 1 and 2 ns, and edges 1.5 LSB late and 2 LSB early, then swapped")
+    cases = (({10: 1.5, 12: -2.0}, {7: 1e-9, 9: 2e-9}), ({10: -2.0, 12: 1.5}, {7: 2e-9, 9: 1e-9}))
+    for changes, runts in cases:
+        records.write(tmp_path / "edges.txt", 3.07e-6, step_delay(changes), [111] * 40,
+                      x_means=step_x, extra_out=runts, vref_step=STEP)
+        figures = delays.figures_for("vref_step", tmp_path)
+        assert figures["step_least_width_ns"] == pytest.approx(1.1, abs=0.01)
+        assert figures["step_runt_pulses"] == 2
+        assert figures["step_lost_periods"] == 0
+        # the runts' second rises are 4.1 and 5.1 ns late, so the plain edges are judged apart below
+        assert figures["step_worst_shift_lsb"] == pytest.approx(5.1e-9 / LSB, abs=0.01)
+        assert figures["recover_us"] == pytest.approx(1.35 + STEP_BASE * 1e6 - 0.5, abs=0.001)
+    for changes in ({10: 1.5, 12: -2.0}, {10: -2.0, 12: 1.5}):
+        records.write(tmp_path / "edges.txt", 3.07e-6, step_delay(changes), [111] * 40,
+                      x_means=step_x, vref_step=STEP)
+        figures = delays.figures_for("vref_step", tmp_path)
+        assert figures["step_worst_shift_lsb"] == pytest.approx(-2.0, abs=0.01)
+        assert figures["run_off_edges"] == 2
+        assert figures["step_runt_pulses"] == 0
+
+
+def test_vref_step_recovers_after_a_run_of_bad_periods(tmp_path):
+    print("vref_step: a late edge and then two lost periods, recovery from the edge after them")
+    records.write(tmp_path / "edges.txt", 3.07e-6, step_delay({9: 2.0}), [111] * 40,
+                  x_means=step_x, drop_out={10, 11}, vref_step=STEP)
+    figures = delays.figures_for("vref_step", tmp_path)
+    assert figures["step_lost_periods"] == 2
+    assert figures["step_off_edges"] == 1
+    assert figures["recover_us"] == pytest.approx(1.25 + STEP_BASE * 1e6 - 0.5, abs=0.001)
+
+
+def test_vref_step_with_no_change_recovers_at_once(tmp_path):
+    print("vref_step: a step that moves no edge gives a recovery time of zero")
+    records.write(tmp_path / "edges.txt", 3.07e-6, lambda index, code: STEP_BASE, [111] * 40,
+                  x_means=step_x, vref_step=STEP)
+    figures = delays.figures_for("vref_step", tmp_path)
+    assert figures["recover_us"] == 0.0
+    assert figures["step_off_edges"] == 0
+    assert figures["step_least_width_ns"] == pytest.approx((100e-9 - STEP_BASE + 0.6e-9) * 1e9, abs=0.01)
+
+
+def test_vref_ramp_counts_from_its_start(tmp_path):
+    print("vref_step: a 1 us ramp from 0.5 us starts at 0.501 us, where it has moved 0.1% of the way")
+    records.write(tmp_path / "edges.txt", 3.07e-6, step_delay({}), [111] * 40, x_means=step_x,
+                  vref_step=(0.5e-6, 0.6, 0.624, 1e-6))
+    figures = delays.figures_for("vref_step", tmp_path)
+    assert figures["step_us"] == pytest.approx(0.501, abs=0.0001)
+    assert figures["step_mv"] == pytest.approx(24.0, abs=0.01)
+
+
+def test_vref_step_needs_its_reference_and_its_last_periods(tmp_path):
+    print("vref_step: no vref_src, a flat vref_src, a lost last period and a garbled line fail")
+    records.write(tmp_path / "edges.txt", 3.07e-6, step_delay({}), [111] * 40, x_means=step_x)
+    assert delays.main(["vref_step", str(tmp_path)]) == 1
+    records.write(tmp_path / "edges.txt", 3.07e-6, step_delay({}), [111] * 40, x_means=step_x,
+                  vref_step=(0.5e-6, 0.6, 0.6))
+    assert delays.main(["vref_step", str(tmp_path)]) == 1
+    records.write(tmp_path / "edges.txt", 3.07e-6, step_delay({}), [111] * 40, x_means=step_x,
+                  drop_out={29}, vref_step=STEP)
+    assert delays.main(["vref_step", str(tmp_path)]) == 1
+    records.write(tmp_path / "edges.txt", 3.07e-6, step_delay({}), [111] * 40, x_means=step_x, vref_step=STEP)
+    assert delays.main(["vref_step", str(tmp_path)]) == 0
+    text = (tmp_path / "edges.txt").read_text().splitlines()
+    text[200] = text[200].replace("e", "x", 1)
+    (tmp_path / "edges.txt").write_text("\n".join(text) + "\n")
+    assert delays.main(["vref_step", str(tmp_path)]) == 1

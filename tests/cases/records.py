@@ -19,11 +19,14 @@ def ramp_points(changes, level_low=0.0, level_high=VDD, start_level=0.0):
     return points
 
 
-def write(path, until, delays, codes, x_means=None, extra_out=None, drop_out=None, names=None):
+def write(path, until, delays, codes, x_means=None, extra_out=None, drop_out=None, names=None, vref_step=None):
     """Write a wrdata-style record.
 
     delays(period_index, code) gives the out delay of the period whose edge has that index;
     codes[index] is the code on the pins at edge index (it sets period index + 1).
+    extra_out adds a runt and a second rise to each period it names, 3 ns wide or as wide as its
+    value where it is a dict; vref_step (time, before, after[, rise]) adds a vref_src column that steps
+    or ramps once.
     """
     edges = [PERIOD / 2 + index * PERIOD for index in range(int(until / PERIOD) + 1)]
     edges = [edge for edge in edges if edge < until]
@@ -38,8 +41,9 @@ def write(path, until, delays, codes, x_means=None, extra_out=None, drop_out=Non
         delay = delays(index, code)
         out_changes.append((edge + delay - EDGE / 2, VDD))
         if extra_out and index in extra_out:
-            out_changes.append((edge + delay + 3e-9, 0.0))
-            out_changes.append((edge + delay + 6e-9, VDD))
+            width = extra_out[index] if isinstance(extra_out, dict) else 3e-9
+            out_changes.append((edge + delay + width, 0.0))
+            out_changes.append((edge + delay + width + 3e-9, VDD))
         following = edge + PERIOD
         out_changes.append((following + 0.5e-9, 0.0))
     bit_changes = [[] for _ in range(7)]
@@ -53,6 +57,9 @@ def write(path, until, delays, codes, x_means=None, extra_out=None, drop_out=Non
     signals = {"clk": ramp_points(clk_changes), "out": ramp_points(out_changes)}
     for bit in range(7):
         signals[f"code{bit}"] = ramp_points(bit_changes[bit])
+    if vref_step:
+        time, before, after, rise = (*vref_step, EDGE)[:4]
+        signals["vref_src"] = [(0.0, before), (time, before), (time + rise, after)]
     grid = sorted({time for points in signals.values() for time, _ in points if time <= until} | {until})
     grid = np.array(grid)
     grid = grid[np.concatenate(([True], np.diff(grid) > 1e-15))]
@@ -68,7 +75,7 @@ def write(path, until, delays, codes, x_means=None, extra_out=None, drop_out=Non
     period_index = np.floor((grid - PERIOD / 2) / PERIOD).astype(int)
     mean = np.array([x_means(max(index, 0)) for index in period_index])
     columns["xchan.x"] = mean + 0.01 * np.sin(2 * np.pi * grid / (PERIOD / 2))
-    order = names or (["clk", "out", "xchan.x"] + [f"code{bit}" for bit in range(7)])
+    order = names or (["clk", "out", "xchan.x"] + [f"code{bit}" for bit in range(7)] + ["vref_src"])
     order = [name for name in order if name in columns]
     with open(path, "w") as handle:
         handle.write(" ".join(["time"] + [f"v({name})" for name in order]) + "\n")
