@@ -7,7 +7,7 @@ CONFIG := signoff/nepramp.toml
 # every configuration, the channel first
 CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables ctrl ctrl-check ctrl-flow ic test signoff demo clean ci restart convergence crossed sigma-split sigma-split-drawn datasheet pictures mismatch-long
+.PHONY: all setup tables ctrl ctrl-check ctrl-flow ic test signoff demo clean ci restart convergence crossed sigma-split sigma-split-drawn datasheet pictures mismatch-long spread
 
 all: tables ctrl ic layout
 
@@ -134,6 +134,37 @@ pictures: layout
 	$(PYTHON_EXE) layout/picture.py $(BUILD)/layout/nepramp_ramp.gds doc/nepramp_ramp_layout.png
 	$(PYTHON_EXE) layout/picture.py $(BUILD)/layout/nepramp_comp.gds doc/nepramp_comp_layout.png 800 760
 
+# delay sigma across channels at every code: the model fitted at tt with the block sigmas of the split, drawn cells extracted
+spread: setup layout ic
+	signoff extract $(CONFIG) nepramp_comp nepramp_ramp --to $(BUILD)/extracted --out $(BUILD)/extract
+	$(PYTHON) flow/spread.py --extracted $(BUILD)/extracted
+
 # one mismatch sample at code 96 for 3.5 us: how far the delay moves after the third period as the loop settles
 mismatch-long: setup ctrl ic
 	$(PYTHON) flow/longrun.py benches/mismatch.sp --corner tt --seed 7 --set mismatch_stop=3.47u --out build/long/mismatch-long --post $(PYTHON) benches/delays.py long
+
+# code 111 through a 4% step on Vref, drawn ramp and comparator, at tt and ss_hot side by side
+.PHONY: vref-step
+VREF_STEP_CORNERS := tt ss_hot
+vref-step: setup ctrl ic layout
+	signoff extract $(CONFIG) nepramp_comp nepramp_ramp --to $(BUILD)/extracted --out $(BUILD)/extract
+	status=0; pids=""; \
+	for corner in $(VREF_STEP_CORNERS); do \
+	  mkdir -p $(BUILD)/long/vref_step; \
+	  echo "vref-step: $$corner, log in $(BUILD)/long/vref_step/$$corner.log"; \
+	  $(PYTHON) flow/longrun.py benches/vref_step.sp --corner $$corner --drawn $(BUILD)/extracted --out $(BUILD)/long \
+	    --post $(PYTHON) benches/delays.py vref_step > $(BUILD)/long/vref_step/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(VREF_STEP_CORNERS); do cat $(BUILD)/long/vref_step/$$corner.log; done; \
+	exit $$status
+
+# func at tt on the routed logic with its clock tree and wires, the ramp and comparator extracted
+ROUTED := $(BUILD)/flow/results/sky130hd/nepramp_ctrl/base/6_final.v
+.PHONY: func-routed
+func-routed: setup ic layout $(ROUTED)
+	signoff extract $(CONFIG) nepramp_comp nepramp_ramp --to $(BUILD)/extracted --out $(BUILD)/extract
+	$(PYTHON) flow/func_routed.py --extracted $(BUILD)/extracted
+
+$(ROUTED):
+	$(PYTHON) flow/ctrl_flow.py
