@@ -39,6 +39,8 @@ Operation
 
 At each rising clk edge the ramp capacitor is released and charged by a copy of the loop current. The comparator fires when the ramp crosses the string's tap n + 2, and the next out edge follows. The insertion delay (code 0) comes from the clock generator's path to the ramp's start, the two-tap pedestal, the comparator's delay and the output path. After reset is released, out stays low until bias_ok has been high for 16 periods. If the comparator has not fired by the next rising edge, the ramp is reset and that period gives no out edge.
 
+Keep Vref within 1.5% of its level, or slewing no faster than 5 mV/us, while the channel runs. At code 111 and ss_hot a 2% step on the 0.6 V source lost one period and a 4% step lost seven, each after an out pulse of 3.3 to 5 ns, while 1.5% and a 6 mV/us ramp kept one edge of at least 5 ns in every period at tt and ss_hot (``make vref-step``, extracted ramp and comparator). A step delays the edges by about 1.2 LSB per percent of step at first, and for 1.5 to 3.5 us, until the current source's loop has followed it.
+
 Performance
 -----------
 
@@ -98,6 +100,8 @@ Every figure on this sheet comes from one run of CI on a clean clone (``signoff 
 
 The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 125 C) and ff_cold (1.98 V, -40 C), with high resistors and capacitors at the ss corners and low ones at the ff corners. The tables below give every row of the specification and of the project at every corner. The rows model_delay, inl_model and model_dnl are the model's figures, and jitter is an estimate from .noise of the comparator, the string and the clock generator's gates.
 
+Between channels of one die the delay's sigma grows with code, from 0.34 ns at code 0 to 0.39 ns at code 96 and 0.40 ns at code 111. That comes from the model fitted at tt with the sigmas of the blocks' own mismatch runs (``make spread``, drawn cells extracted), and it leaves out the comparator's delay and the edge paths, which the whole-channel mismatch bench includes (delay_sigma below).
+
 .. include:: datasheet_tables.rst
 
 Curves
@@ -141,7 +145,7 @@ The ramp cell (5170 um2) and the comparator cell (9208 um2) are drawn with Magic
 Logic
 -----
 
-The control logic is 57 kit cells. Its self-checking bench runs seven cases on the RTL and on the gate netlist against a reference model, and the reset test finds no unknown output. The stock OpenROAD flow routes it with no violation, with a worst setup slack of 4.45 ns and a worst hold slack of 0.107 ns over the slow and fast corners with a 5% derate.
+The control logic is 71 kit cells. Its self-checking bench runs seven cases on the RTL and on the gate netlist against a reference model with no failure, and the reset test finds no unknown output. The stock OpenROAD flow routes it with no violation, with a worst setup slack of 3.59 ns and a worst hold slack of 0.107 ns over the slow and fast corners with a 5% derate. The channel's function bench on the routed netlist, with its clock tree and wire loads, gives every code's delay within 0.04 LSB of the synthesised netlist at tt, except code 0 right after code 111, which comes 0.10 ns later (``make func-routed``). A ramp that has not fired by the rising edge, or a register B that has not taken the sampled code by then, holds the ramp for that period, so a fire within about a nanosecond of the edge loses that period's out edge.
 
 Known limits
 ------------
@@ -149,6 +153,6 @@ Known limits
 - The delay at code 64 moves 0.69 to 0.70 ns between 1.62 and 1.98 V at the ss corners, against 0.5 ns, mostly because the comparator's ramp-side capacitance falls with supply.
 - A period at code 0 right after a code-111 period fires up to 1.76 LSB late (ss_hot), because the comparator has only a few nanoseconds to recover after code 111.
 - At ff_cold the comparator trips on the fired side of code 0's threshold, so code 0 fires at the ramp's start.
-- When run falls exactly at the rising clk edge, register B's load pulse has zero width while no lost fire is flagged, so the next period can run the code from two periods back. The logic bench finds this case and it is not fixed.
+- A step on Vref of more than 1.5% at code 111 gives a short out pulse and a lost period at ss_hot (see Operation). ss_cold and the ff corners have not been run with a Vref step.
 - In a run from zero bias with a 10 us clock stop (schematic blocks), out gave false edges as the bias decayed and for the first edges after the restart.
 - The jitter estimate leaves out the ramp's own noise, and exceeds 40 ps at the ff corners.

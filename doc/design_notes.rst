@@ -145,15 +145,15 @@ Comparator speed and offset
    The offset sigma is 1.47 mV over 30 seeds at tt (comp_offset). The delay from the crossing to fire at tap 66 is 2.73 ns at tt, 4.47 ns at ss_hot, 2.58 ns at ss_cold, 2.42 ns at ff_hot and 1.31 ns at ff_cold, and spreads 0.2 to 0.38 ns over taps 2, 66 and 113 (comp bench). The 2 ns budget is missed at all but ff_cold. The delay is common to every code, so it moves d(0) and not the gain. These are schematic figures with xrb at 200 kOhm; the drawn cell is slower (see Drawn comparator).
 
 Comparator input loads the ramp
-   The ramp-side input adds 174 to 225 fF to the ramp node over the corners, and falls by 12 to 17 fF from 1.62 to 1.98 V (comp_supply), because the first pair runs in weak inversion with its wells on vdd, where its input capacitance is mostly gate to well and shrinks as the body bias grows. That change raises the ramp's slope by about 0.65%, about -0.34 ns of the channel's supply shift at code 64, and it is the largest part left. Two wells held at a level that follows vth kept the change within 5 fF except at ss_hot (+11 fF), but raised the capacitance to 226 to 326 fF and the bow to 0.88 LSB at ff_hot; the ramp-side well on the tail gave 101 fF at tt but 219 to 292 fF and up to +16 fF at the hot corners (plain runs of comp_supply). The wells stay on vdd. Open.
+   The ramp-side input adds 174 to 225 fF to the ramp node over the corners, and falls by 12 to 17 fF from 1.62 to 1.98 V (comp_supply, schematic, with vth behind the earlier 7.49 kOhm source; 12.7 to 18.5 fF with vth from the string model), because the first pair runs in weak inversion with its wells on vdd, where its input capacitance is mostly gate to well and shrinks as the body bias grows. That change raises the ramp's slope by about 0.65%, about -0.34 ns of the channel's supply shift at code 64, and it is the largest part left. Two wells held at a level that follows vth kept the change within 5 fF except at ss_hot (+11 fF), but raised the capacitance to 226 to 326 fF and the bow to 0.88 LSB at ff_hot; the ramp-side well on the tail gave 101 fF at tt but 219 to 292 fF and up to +16 fF at the hot corners (plain runs of comp_supply). The wells stay on vdd. Open.
 
    With every run starting settled, the supply bench reads 0.55 ns at tt, 0.75 ns at ss_hot and ss_cold, 0.40 ns at ff_hot and 0.32 ns at ff_cold (signoff sim runs, extracted ramp and comparator), and the slope's part is -0.37 to -0.52 ns of it (a slope 0.69 to 1.04% steeper at 1.98 V). A first pair of half the width (W = 50 um) halves the ramp-side capacitance and its change (114 fF, -7.0 to -7.9 fF, comp_supply at tt, ss_hot and ss_cold, schematic), which from those parts would bring the shift to about 0.36 ns at tt and 0.51 to 0.52 ns at ss_hot and ss_cold, at the cost of a comparator offset sigma about 1.4 times larger. It also takes 86 fF off the ramp node, so Cr and both layouts would have to change with it. It has not been built.
 
 Comparator input current bows the threshold
-   The vth-side input draws C*dV/dt through the string's Thevenin resistance near the crossing. A 25 fF MIM capacitor from vth to the first stage's ramp-side output returns part of it, leaving 0.06 to 0.65 LSB of bow at mid-scale behind 7.5 kOhm (comp bench, vth_bow_lsb), against a target of 0.2 LSB. The new string's Thevenin resistance at code 64 is 2.6 to 4.2 kOhm (dac bench), so the bow in the channel is about half of that. Open.
+   The vth-side input draws C*dV/dt through the string's Thevenin resistance near the crossing. A 25 fF MIM capacitor from vth to the first stage's ramp-side output returns part of it, leaving 0.04 to 0.30 LSB of bow at tap 66 behind the string's own 2.6 to 4.2 kOhm (comp bench, vth_bow_lsb, extracted comparator), against a target of 0.2 LSB. It is over the target at ss_hot (0.30 LSB) and ff_hot (0.21 LSB). Open.
 
 Comparator supply shift
-   The comparator's delay moves -11 ps (tt), -141 ps (ss_hot), +47 ps (ss_cold), +145 ps (ff_hot) and +170 ps (ff_cold) from 1.62 to 1.98 V (comp_supply), against a budget of 50 ps. The output trip sits 0.2 to 0.3 V off the third stage's balance, where that stage's output moves only about 0.05 V/ns at the hot corners. A trip placed at the balance by a common-mode sense was correct at tt but slower (4.1 to 4.7 ns) and shifted -0.59 to +2.6 ns over the corners. Open.
+   The comparator's delay moves +10 ps (tt), -141 ps (ss_hot), +83 ps (ss_cold), +163 ps (ff_hot) and +205 ps (ff_cold) from 1.62 to 1.98 V (comp_supply, schematic, vth from the string model), against a budget of 50 ps. The output trip sits 0.2 to 0.3 V off the third stage's balance, where that stage's output moves only about 0.05 V/ns at the hot corners. A trip placed at the balance by a common-mode sense was correct at tt but slower (4.1 to 4.7 ns) and shifted -0.59 to +2.6 ns over the corners. Open.
 
 DAC settling
    The seven-level NMOS tree hung 0.6 to 0.8 pF of tree capacitance on the string in every code, so after the step from code 111 to code 0 vth took 4.05 ns (ff_cold) to 8.7 ns (ss_hot) to come within 0.05 LSB, and code 0 right after code 111 moved 4.3 LSB at ss_hot. Widening the switches made it slower. The tree was replaced by a row and column select (code n at row n >> 3, column n & 7, codes 112 to 127 on tap 113) with only two switches in series, decoded by kit NOR gates, so only the selected row's eight buses hang on the string. The remaining tail is the string's own RC after those buses dump their charge into the low taps, so the units were shortened to three 2.85 um by 0.5 um strips in parallel (8.5 kOhm at tt, 55 to 72 uA from the vref pin). The down step now settles in 1.74 ns (ff_cold) to 3.39 ns (ss_hot) and the up step in 13 to 18 ns (dac bench). Wider switches than the chosen W = 1.5 um leaves and 6 um columns put more bus charge on the string and settled slower (3.42 and 3.52 ns at ss_hot, plain runs).
@@ -315,7 +315,9 @@ Drawn comparator
 
 The comparator is drawn with Magic by layout/nepramp_comp.tcl. The first pair is four 25 um fingers a side in one row, ordered AABBBBAA so that both drains see the same diffusion, with dummy islands at both ends, and its load resistors sit beside it as dummy, A, B, dummy strips. Stage 2's pair is ABBA with dummies. Every tail and cascode is drawn as 8 um fingers in one row, and xrb as eight series strips. signoff/comp.toml passes DRC and LVS, takes 9208 um2, and holds the comparator's supply current to the architecture's 150 uA (123 to 141 uA over the corners, extracted).
 
-The layout adds 15.1 fF to ramp, 16.8 fF to vth, 22.3 and 22.8 fF to d1a and d1b, and 2.2 fF to fire (extracted netlist). Most of it sits on the high-resistance stage outputs, so the drawn comparator is 0.6 to 1.1 ns slower than its schematic (comp bench, every corner). The fingers also carry less current than the single devices that the schematic gives: at tt the drawn cell draws 133 uA against 146.5 uA, because three 2 um fingers of xmn1 carry about 14% less than one 6 um device in the kit's width bins. The schematic alone draws 153.8 and 156.2 uA at ss_hot and ss_cold. The drawn comparator gives (comp bench, signoff run of signoff/comp.toml):
+The layout adds 15.1 fF to ramp, 16.8 fF to vth, 22.3 and 22.8 fF to d1a and d1b, and 2.2 fF to fire (extracted netlist). Most of it sits on the high-resistance stage outputs, so the drawn comparator is 0.6 to 1.1 ns slower than its schematic (comp bench, every corner). The fingers also carry less current than the single devices that the schematic gives: at tt the drawn cell draws 133 uA against 146.5 uA, because three 2 um fingers of xmn1 carry about 14% less than one 6 um device in the kit's width bins. The schematic alone draws 153.8 and 156.2 uA at ss_hot and ss_cold.
+
+The comparator's benches (comp, comp_supply and jitter) feed vth as the channel does, from benches/dac_string.spice: the whole 128-unit string of the DAC's own res_high_po units on vref (0.6 V through 1 kOhm with the channel's decoupling), taps 2, 66 and 113 through their leaf switches onto one bus, and the column switch to vth. A bench selects a tap by driving its leaf gate through 1 kOhm. Against the DAC itself (benches/dac_thevenin.sp, plain runs at every corner), each tap's level agrees within 0.003 LSB and its Thevenin resistance within 0.003% at 1 kHz and 0.64% at 10 MHz. At 100 MHz the model's impedance is 12 to 32% high, because it leaves out the DAC's idle leaves and columns. The comp bench reads each tap's level and resistance at the corner before its transient and uses them for its crossings and for vth_cin_ff. The earlier benches fed vth from taps of a 30 kOhm string at 0.6 V (tap 66 behind 7.49 kOhm), which overstated the bow about threefold. The drawn comparator gives (comp bench, signoff sim of signoff/nepramp.toml at every corner):
 
 .. list-table::
    :header-rows: 1
@@ -327,35 +329,37 @@ The layout adds 15.1 fF to ramp, 16.8 fF to vth, 22.3 and 22.8 fF to d1a and d1b
      - Ramp-side input
      - Supply current
    * - tt
-     - 3.46 ns
-     - 0.23 ns
-     - 0.47 LSB
-     - 204 fF
-     - 130 uA
-   * - ss_hot
-     - 5.39 ns
-     - 0.28 ns
-     - 0.62 LSB
-     - 230 fF
-     - 141 uA
-   * - ss_cold
-     - 3.47 ns
-     - 0.32 ns
-     - 0.16 LSB
-     - 208 fF
-     - 136 uA
-   * - ff_hot
      - 3.24 ns
-     - 0.36 ns
-     - 0.71 LSB
+     - 0.06 ns
+     - 0.16 LSB
      - 203 fF
-     - 125 uA
+     - 129 uA
+   * - ss_hot
+     - 5.18 ns
+     - 0.24 ns
+     - 0.30 LSB
+     - 231 fF
+     - 140 uA
+   * - ss_cold
+     - 3.40 ns
+     - 0.25 ns
+     - 0.04 LSB
+     - 207 fF
+     - 135 uA
+   * - ff_hot
+     - 2.90 ns
+     - 0.23 ns
+     - 0.21 LSB
+     - 203 fF
+     - 124 uA
    * - ff_cold
-     - 1.77 ns
-     - 0.75 ns
-     - 0.34 LSB
-     - 185 fF
-     - 123 uA
+     - 1.59 ns
+     - 0.91 ns
+     - 0.08 LSB
+     - 184 fF
+     - 121 uA
+
+At ff_cold the spread over taps comes from tap 2 (0.68 ns), where the comparator trips on the fired side of code 0's threshold (see code 0 at ff_cold). With tap 113 now 96 mV below the ramp's 0.57 V peak, fire is still high 3.5 ns after the ramp empties at tt and the ss and ff_hot corners (fire_idle_v 1.57 to 1.68 V at 319.5 ns, falling at 319.67 ns at tt), which is the comparator's slow recovery behind reset_memory. No row reads that figure.
 
 Crossed corners
 ---------------
@@ -369,23 +373,95 @@ The model (model/) gives the delay of code n as clk to rst_g, plus the ramp's ti
 
 ``model`` (flow/model_bench.py) runs the block decks (benches/model_dac.sp, model_ramp.sp and model_mirror.sp, 48 to 81 CPU s a corner) through sign-off's header and netlist, fits the model, runs the extracted channel at code 96 (benches/model_chan.sp) and prints the model's error. ``model_fit`` stops after the fits and prints the model's own figures, and the planted DAC fault is aimed at its DNL. In signoff sim of the model bench at each corner (extracted ramp and comparator, build/work/model), the model was 0.134 to 0.185 ns early at code 96 against the 0.3 ns row, and its INL over codes 0 to 111 was 0.22 to 0.39 LSB (ff_hot the worst), against the 0.5 LSB stretch row. The early bias is the same at every corner and has not been traced; the model leaves out vth's settling after the DAC switches and the logic's loads. It has no term for the previous period's code (reset_memory) or for jitter.
 
+The model also gives the delay's spread across channels. ``make spread`` (flow/spread.py) fits the model at tt through sign-off's netlists (model_fit, extracted ramp and comparator), runs the sigma split's five block decks for 30 seeds each with the drawn cells extracted, and takes each block's sigma as the sigma of one model parameter: the mirror ratio, the OTA's offset, the comparator's offset, Csc against Cr, and a tap's offset. The string's sigma is measured at tap 98 and scaled to each tap as the square root of k(128 - k). The model's own sensitivities then give the delay sigma at every code, with the parts taken as independent.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - 0
+     - 16
+     - 48
+     - 64
+     - 96
+     - 111
+   * - Delay sigma across channels, ns
+     - 0.339
+     - 0.335
+     - 0.345
+     - 0.358
+     - 0.387
+     - 0.403
+
+The block sigmas were mirror 0.211%, OTA 0.81 mV, comparator 1.781 mV, string 0.199 mV at tap 98 and 2 Csc against Cr 0.023% (``make spread`` at tt, about 620 CPU s of block runs, mostly the comparator's seeds). The comparator's offset sets a floor of 0.33 ns at every code, and the mirror's part grows with the ramp's length. At code 96 the model gives 0.387 ns against the split's own 0.379 ns, whose sensitivities are fixed numbers. Both leave out the comparator's delay and the edge paths, which is why the whole-channel mismatch bench reads more (0.476 ns in the last CI run).
+
 Jitter estimate
 ---------------
 
-ngspice's devices are silent in a transient, so benches/jitter.sp estimates the jitter at code 111 from .noise. It first checks that a res_high_po resistor makes its 4kTR noise (ratio 1 at every corner). The comparator is biased as in the channel, with its ramp input held by a DC sweep where the last stage balances and its vth input behind a model of tap 113 (the string's two legs, the leaf and column switches, and vref through 1 kOhm). The noise at the last stage's outputs, divided by the AC gain from the ramp node, is integrated from 1 kHz to 1/(2 td), where td is the comparator's delay at tap 113 in the same bench, and divided by the ramp's slope. The clock generator's five edge gates are held at their switching points and their noise is divided by their output slopes, which overstates their part. The estimate leaves out the ramp's own noise (the mirror's and the kT/C of the reset), which the architecture budgets at about 25 and 8 ps.
+ngspice's devices are silent in a transient, so benches/jitter.sp estimates the jitter at code 111 from .noise. It first checks that a res_high_po resistor makes its 4kTR noise (ratio 1 at every corner). The comparator is biased as in the channel, with its ramp input held by a DC sweep where the last stage balances and its vth input on tap 113 of the string model (benches/dac_string.spice: the string's units, the leaf and column switches, and vref through 1 kOhm). The noise at the last stage's outputs, divided by the AC gain from the ramp node, is integrated from 1 kHz to 1/(2 td), where td is the comparator's delay at tap 113 in the same bench, and divided by the ramp's slope. The clock generator's five edge gates are held at their switching points and their noise is divided by their output slopes, which overstates their part. The estimate leaves out the ramp's own noise (the mirror's and the kT/C of the reset), which the architecture budgets at about 25 and 8 ps.
 
-In signoff sim of the jitter bench at each corner (extracted comparator), the estimate is 31.5 ps at tt, 29.8 ps at ss_hot, 22.3 ps at ss_cold, 50.5 ps at ff_hot and 42.3 ps at ff_cold, against the 40 ps stretch row. The comparator's part dominates (18.9 to 48.2 ps), the string's is 11.8 to 15.3 ps and the clock generator's under 0.5 ps. At ff_hot the gain from the ramp to the last stage falls to 20 (56 at tt), so the later stages' noise weighs more, and at ff_cold the comparator's 1.38 ns delay widens the band to 363 MHz. With the ramp's budgeted parts added, tt would be about 41 ps.
+In signoff sim of the jitter bench at each corner (extracted comparator, string model), the estimate is 31.4 ps at tt, 29.7 ps at ss_hot, 22.1 ps at ss_cold, 50.5 ps at ff_hot and 42.1 ps at ff_cold, against the 40 ps stretch row. The comparator's part dominates (18.8 to 48.2 ps), the string's is 11.7 to 15.1 ps and the clock generator's under 0.5 ps. The earlier tap model of two resistor legs gave the same figures within 0.3 ps, though its tap sat up to 2.2 mV off the DAC's at ss_hot and ff_cold. At ff_hot the gain from the ramp to the last stage falls to 20 (56 at tt), so the later stages' noise weighs more, and at ff_cold the comparator's 1.38 ns delay widens the band to 363 MHz. With the ramp's budgeted parts added, tt would be about 41 ps.
 
 Control logic
 -------------
 
 The logic bench (flow/ctrl_bench.py) runs seven cases in Icarus on the RTL and on the synthesised netlist with the kit's functional cell models, and compares sel, selb, arm and force_reset with a reference model written apart from the RTL (rtl/tb/nepramp_ctrl_model.sv) at six points in every period. A stand-in for the clock generator raises run 3 ns after each rising edge and drops it 4 ns after the code's crossing, or where a case says. The cases are the first period after reset, a code sequence, run's fall swept from 2 ns before to 2 ns after the rising edge, a lost fire at code 111, codes 112 to 127, bias_ok lost for three periods and for one, and rst_n asserted mid-period. Where run falls exactly at the edge, the model keeps both legal outcomes until a check picks one.
 
-The bench finds 3 failures, all on the RTL and all in the sweep (signoff sim of ctrl_bench, 0.8 CPU s). When run falls exactly at the rising clk edge, lost_rise samples it low, so force stays low, but load_clk = NOT(clk OR run) has a pulse of zero width and register B does not load. The next ramp then runs the code from two periods back (sel 60 where 16 was expected at 10508 ns). In silicon this is a window about one minimum pulse width wide before the edge, where B's load pulse is a runt while force stays low. The gate-level run passes only because the kit's functional models have zero-delay gates and no pulse-width checks. The logic is not changed yet. Raising force also when B has not loaded since the last edge, so that B reloads at the falling edge as after a lost fire, would close the window.
+The first cut of the logic failed 3 checks, all on the RTL and all in the sweep (signoff sim of ctrl_bench, 0.8 CPU s). When run fell exactly at the rising clk edge, lost_rise sampled it low, so force stayed low, but load_clk = NOT(clk OR run) had a pulse of zero width and register B did not load. The next ramp then ran the code from two periods back (sel 60 where 16 was expected at 10508 ns). In silicon this is a window about one minimum pulse width wide before the edge, where B's load pulse is a runt while force stays low. The gate-level run passed only because the kit's functional models have zero-delay gates and no pulse-width checks.
+
+The lost-fire decision now asks whether B is stale rather than whether run is high. At each rising edge lost_rise samples run OR (B differs from the clamped code A that it would load), so a runt load that leaves any bit of B behind raises force, the ramp is held for that period and B loads at the falling edge as after any lost fire. A first fix that counted B's loads with a toggle flip-flop was dropped, because a load that completes just after the edge is counted in the next period and raised a second, false force (gate view, run falling 1 ns before the edge). The comparison costs ten cells (71 in all). The bench's reference model follows three outcomes where run falls within 1 ns before the edge (the gate view's flip-flop delay): taken before the edge, after it, or before it for B and after it for the decision. With that the bench passes all seven cases on the RTL and the gate netlist (0 failures, signoff sim of ctrl_bench). The same bench on the first cut's RTL still reads 3 failures, and the planted clamp fault raises them to 458.
 
 The reset test (flow/ctrl_reset.py) starts every register and input at X, asserts rst_n, and counts unknown output bits with clk unknown, toggling, and with the other inputs high, low and floating: 0 on the RTL and on the gate netlist. With reset never asserted it counts 16, so it sees X.
 
-The flow (flow/ctrl_flow.py) runs the stock ORFS flow on the RTL for sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries and a 5% derate, and times the routed result with its extracted parasitics in OpenSTA, one corner at a time. run's minimum delay from clk is 2.6 ns, from the clock generator bench at ff_cold and ff_hot (2.69 ns, CI run of 2001564), and its maximum 95 ns, after code 111 fires. Register B's load clock is a generated clock on the gate that joins clk and run. The worst setup slack is 4.45 ns (slow corner, run into lost_rise), the worst hold slack 0.107 ns (fast corner, reset_sync), with no routing or antenna violation (signoff sim of flow, 181 CPU s).
+The flow (flow/ctrl_flow.py) runs the stock ORFS flow on the RTL for sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries and a 5% derate, and times the routed result with its extracted parasitics in OpenSTA, one corner at a time. run's minimum delay from clk is 2.6 ns, from the clock generator bench at ff_cold and ff_hot (2.69 ns, CI run of 2001564), and its maximum 95 ns, after code 111 fires. Register B's load clock is a generated clock on the gate that joins clk and run. The worst setup slack is 3.59 ns (slow corner, run into lost_rise through the stale test), the worst hold slack 0.107 ns (fast corner, reset_sync), with no routing or antenna violation (plain run of flow/ctrl_flow.py on the present RTL). The first cut's logic had 4.45 ns of setup slack.
+
+``make func-routed`` (flow/func_routed.py) runs func at tt on the routed logic instead of the synthesised netlist. The flow's netlist with its clock tree and buffers is turned into a subcircuit of kit cells, each routed net's capacitance from the flow's SPEF is lumped to vss (121 nets, 223 fF), and its 26 flip-flops start in the same armed state as the synthesised netlist's, named by their instances because the flow moves some Q outputs onto buffered nets (arm's flip-flop drives net11). The ramp and comparator are extracted. Against ``signoff sim`` of func at tt on the synthesised netlist, every code's delay agrees within 0.04 LSB, no period misses its edge, and the settling error is 0.019% (0.020%). Only code 0 right after code 111 differs by more, firing 0.10 ns later (reset_memory 0.223 against 0.358 LSB, repeat_spread 0.232 against 0.365 LSB). The routed logic's input and output buffers move register B's load 0.58 ns later, so vth stays at tap 113 a little longer while the ramp is emptied, the comparator is held overdriven for longer and trips later, closer to a normal code 0. Runs at a 0.125 ns step and trtol = 1 gave the same difference, and put the other differences of about 0.06 LSB down to the bench's step. With two clock buffers in place of 26 flip-flop clocks on clk, clk rises in 182 ps instead of 208 ps and every other period comes 3 to 5 ps earlier (282 CPU s for the routed run).
+
+Vref step
+---------
+
+The threshold follows Vref at once, while the ramp's slope follows it only through the current source's loop, so a step on Vref moves the crossing for microseconds. ``make vref-step`` (benches/vref_step.sp, the ``vref_step`` mode of benches/delays.py) holds code 111, steps the 0.6 V source up 4% in 1 ns halfway through the fifth period and runs 8 us past the step, at tt and ss_hot side by side, with the drawn ramp and comparator extracted (flow/longrun.py with --drawn). It counts lost periods, periods with two out edges, out pulses under 5 ns and edges more than 0.5 LSB from the settled delay before the step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Lost, double, runt
+     - Least width
+     - Worst shift
+     - Back within 0.5 LSB
+   * - tt, 4% step
+     - 0, 0, 0
+     - 5.22 ns
+     - +4.49 LSB
+     - 2.23 us
+   * - ss_hot, 4% step
+     - 7, 0, 7
+     - 3.32 ns
+     - +4.49 LSB
+     - 3.53 us
+   * - ss_hot, 2% step
+     - 1, 0, 1
+     - 4.95 ns
+     - +2.40 LSB
+     - 2.53 us
+   * - ss_hot, 1.5% step
+     - 0, 0, 0
+     - 5.42 ns
+     - +1.80 LSB
+     - 2.23 us
+   * - tt, 1.5% step
+     - 0, 0, 0
+     - 7.38 ns
+     - +1.73 LSB
+     - 1.53 us
+   * - ss_hot, 24 mV over 4 us (6 mV/us)
+     - 0, 0, 0
+     - 5.20 ns
+     - +2.09 LSB
+     - 5.93 us from the ramp's start
+
+The first period after the step crosses about 3.5 ns later at 4%, because vth rises by about 3.8% within 10 ns while the slope has not moved. The slope then recovers with a time constant of about 0.85 us at tt and 1.5 us at ss_hot (a rough fit to x's mean). At ss_hot code 111 then fires up to 95.7 ns after its edge. out rises, the ramp is emptied, and out falls at the next edge 3.3 ns later, but run, which reaches the logic through its RC delay of at least 1 ns, is still high at that edge, so the logic takes it as a lost fire and holds the next ramp. This runt and lost pair came every other period for about 1.4 us. An edge at 95.54 ns was followed by a normal period, and edges at 95.67 ns or later by a lost one. No run gave a second out edge in a period. A 1.5% step (9 mV at the source) and a 6 mV/us ramp kept one edge of at least 5 ns in every period at both corners, the ramp with 0.12 ns to spare, so the datasheet limits Vref steps to 1.5% and its slew to 5 mV/us. The step's sign and its place in the period were not varied, and ss_cold and the ff corners were not run. Each run took 720 to 990 CPU s (93 to 115 s a simulated microsecond).
 
 Zero bias and a stopped clock
 -----------------------------

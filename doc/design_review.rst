@@ -44,22 +44,22 @@ First review
      - Power-up, late Vref or a stopped clock give out edges after every clock edge
      - Serious
      - The comparator output reads below threshold with no bias, bias_ok (behind a settling timer) holds arm low, fire sets out only while the ramp runs, and the ramp latch is emptied only once the out latch holds
-     - comp_at_rest row (comparator with no bias). ``make restart``: the channel from zero bias and across a 10 us clock stop at tt, no false or runt out edge, output back 15.3 us after the restart (outside CI, see the design notes)
+     - comp_at_rest row (comparator with no bias). ``make restart``: the channel from zero bias and across a 10 us clock stop at tt (outside CI, schematic blocks). On the first cut it gave no false or runt out edge. On the present circuit it gave 4 false edges, as the bias decayed during the stop, after the first three clock edges of the restart and once during the supply ramp (design notes, zero bias and a stopped clock), so this fault is open
    * - fire meets the clock edge
      - Code 111 with a Vref step, or any start-up
      - Serious
      - bias_ok gating, fire qualified by the running ramp, lost fire decided between edges
-     - Not yet: the logic bench case with fire swept through the edge, and a whole-channel Vref step run
+     - ctrl_bench's run_fall_sweep case, run's fall from 2 ns before to 2 ns after the edge: the first cut failed 3 checks there, and the logic now raises force on a stale register B (0 failures). ``make vref-step``, a 4% step on Vref at code 111 with the drawn core: at tt every period kept one edge of at least 5.2 ns, at ss_hot 7 periods lost their edge and 7 gave pulses down to 3.3 ns (design notes, Vref step)
    * - Register B can lock the channel
      - B holding a code that never fires makes every period a lost fire
      - Serious
      - B loads whenever clk and the ramp are both low, B resets to 0, the clamp sits at B's input, leaves 112 to 127 wired to tap 113
-     - Not yet: the logic bench cases for a lost fire at code 111 and for codes 112 to 127
+     - ctrl_bench cases lost_fire_111 and codes_112_to_127 pass on the RTL and the gate netlist
    * - Comparator input current bows the threshold
      - The vth-side gate current through the string's Thevenin resistance gives about 1 LSB at mid-scale
      - Serious
      - Neutralising capacitors on the first stage, a 12 kOhm string
-     - func and dnl print INL (inl_lsb). Not yet: the model's term.
+     - func and dnl print INL (inl_lsb), the model carries the bow as the vth-side charge through each tap's Thevenin resistance, and the comp bench prints vth_bow_lsb behind the string model's tap 66 (0.04 to 0.30 LSB, over the 0.2 LSB target at ss_hot and ff_hot)
    * - Charge-sharing factor
      - 1 + a/2 is 2.1% off at a = 0.27
      - Minor
@@ -79,17 +79,17 @@ First review
      - B's reset value sets the first ramp
      - Minor
      - Synchronised release, bias_ok behind a settling timer and 16 qualified periods before arm
-     - startup bench prints bias_ok_rise_us beside settle_us. Not yet: the logic reset test.
+     - startup bench prints bias_ok_rise_us beside settle_us, and the logic's reset test (logic_reset) finds no unknown output
    * - Model insertion delay
      - clkgen and ctrl cells move the insertion delay by about 1 ns between corners
      - Minor
      - Fit that term from block runs that include them
-     - Not yet: the model
+     - The model bench fits clk to rst_g and fire to out from block runs at each corner, and model_delay holds its delay at code 96 within 0.3 ns of the extracted channel
    * - Jitter has no margin
      - The estimate sums to about 40 ps
      - Minor
      - Stays a stretch row
-     - Not yet: the jitter estimate
+     - jitter bench, an estimate from .noise: 22 to 32 ps at tt and the ss corners, 42 and 50 ps at ff_cold and ff_hot, printed against the stretch row
    * - Reset switch near the leakage budget
      - A short, wide switch leaks at ff_hot
      - Minor
@@ -122,12 +122,12 @@ Second review
      - A clock tree that delays ctrl's clock lets it read the new run and force a good period
      - Serious
      - run reaches ctrl through an RC delay of at least 1 ns, off the edge paths
-     - clkgen bench prints run_delay_ns. Not yet: the flow's minimum-delay constraint on run, and a func run on the routed netlist.
+     - clkgen bench prints run_delay_ns (run_hold_margin). The flow's SDC gives run a minimum delay of 2.6 ns from clk, and the routed logic meets hold with 0.107 ns to spare. ``make func-routed`` ran func at tt on the routed netlist with its clock tree and wire loads: every code within 0.04 LSB of the synthesised netlist except code 0 after code 111, 0.10 ns later (design notes, control logic)
    * - First period after reset uses code 0
      - B loaded only after a fire keeps its reset value into the first ramp
      - Serious
      - B is clocked by the fall of (clk OR run), so it loads in every period where the ramp does not run, reset included
-     - Not yet: the logic bench case. The channel benches start after 16 qualified periods.
+     - ctrl_bench case first_period_after_reset, where the first armed period must run the code at the pins, passes on the RTL and the gate netlist. The channel benches start after 16 qualified periods.
 
 Third review
 ------------
