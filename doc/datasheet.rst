@@ -44,7 +44,7 @@ Keep Vref within 1.5% of its level, or slewing no faster than 5 mV/us, while the
 Performance
 -----------
 
-Every figure on this sheet comes from one run of CI on a clean clone (``signoff run`` on each configuration, commit b52ed58), unless it says otherwise. The channel's benches simulate every block as transistors and the logic as kit cells, with the ramp and comparator cells from their extracted layouts (capacitance only) and the other blocks as schematics with estimated wire loads. The model's figures come from the model bench of the same run, fitted at each corner from block runs.
+Every figure on this sheet comes from one run of CI on a clean clone (``signoff run`` on each configuration, commit ea3e87e), unless it says otherwise. The channel's benches simulate every block as transistors and the logic as kit cells, with the ramp and comparator cells from their extracted layouts (capacitance only) and the other blocks as schematics with estimated wire loads. The model's figures come from the model bench of the same run, fitted at each corner from block runs.
 
 .. list-table:: Main figures
    :header-rows: 1
@@ -55,15 +55,15 @@ Every figure on this sheet comes from one run of CI on a clean clone (``signoff 
      - Worst corner
    * - Delay error, worst \|d(n) - d(0) - n T/128\| over the code sequence
      - 2 LSB at tt, 6 LSB at every corner
-     - 0.32 LSB
-     - 4.00 LSB (ff_cold, where code 0 fires at the ramp's start)
+     - 0.36 LSB
+     - 3.98 LSB (ff_cold, where code 0 fires at the ramp's start)
    * - Gain error, codes 16 to 96
      - within ±5%
-     - -0.02%
-     - +1.69% (ff_hot)
+     - 0.00%
+     - +1.65% (ff_hot)
    * - DNL over codes 0 to 111, stepped once a period in one transient
      - 0.5 LSB at tt
-     - 0.15 LSB (INL 0.43 LSB)
+     - 0.16 LSB (INL 0.43 LSB)
      -
    * - Delay sigma at code 96, 30 mismatch samples
      - 0.6 ns at tt
@@ -71,23 +71,23 @@ Every figure on this sheet comes from one run of CI on a clean clone (``signoff 
      -
    * - Delay drift at code 64, -40 to 125 C
      - 15 ps/C
-     - 13.4 ps/C
+     - 13.5 ps/C
      - 14.1 ps/C (ss_cold)
    * - Delay shift at code 64, 1.62 to 1.98 V
      - 0.5 ns
-     - 0.45 ns
-     - 0.70 ns (ss_cold), missed
+     - 0.46 ns
+     - 0.71 ns (ss_cold), missed
    * - Power at 1.8 V, 27 C and 10 MHz
      - 1.1 mW
      - 0.38 mW
      -
    * - Model against the extracted channel at code 96
      - 0.3 ns
-     - -0.17 ns
-     - -0.18 ns (ff_hot)
+     - -0.18 ns
+     - -0.18 ns (ff_cold)
    * - Jitter at code 111, an estimate from .noise
      - 40 ps (stretch)
-     - 31.5 ps
+     - 31.4 ps
      - 50.5 ps (ff_hot), missed
    * - Current source loop phase margin
      - at least 45 deg
@@ -150,8 +150,8 @@ The control logic is 71 kit cells. Its self-checking bench runs seven cases on t
 Known limits
 ------------
 
-- The delay at code 64 moves 0.69 to 0.70 ns between 1.62 and 1.98 V at the ss corners, against 0.5 ns, mostly because the comparator's ramp-side capacitance falls with supply.
-- A period at code 0 right after a code-111 period fires up to 1.76 LSB late (ss_hot), because the comparator has only a few nanoseconds to recover after code 111.
+- The delay at code 64 moves 0.69 to 0.71 ns between 1.62 and 1.98 V at the ss corners, against 0.5 ns, mostly because the comparator's ramp-side capacitance falls with supply.
+- A period at code 0 right after a code-111 period fires up to 1.75 LSB late (ss_hot), because the comparator has only a few nanoseconds to recover after code 111.
 - At ff_cold the comparator trips on the fired side of code 0's threshold, so code 0 fires at the ramp's start.
 - A step on Vref of more than 1.5% at code 111 gives a short out pulse and a lost period at ss_hot (see Operation). ss_cold and the ff corners have not been run with a Vref step.
 - In a run from zero bias with a 10 us clock stop (schematic blocks), out gave false edges as the bias decayed and for the first edges after the restart.

@@ -6,7 +6,7 @@ These notes keep each design failure met while building the channel, with its ca
 Solver settings
 ---------------
 
-The whole channel holds about 1,600 MOS devices: the control logic's 57 kit cells account for 905 of them and the DAC's decoders (fourteen nor4_2 and nine nor3_2 cells) for about 330. Each accepted time point costs device evaluation rather than matrix work, so KLU is used and device bypass is kept off.
+The whole channel holds about 1,700 MOS devices: the control logic's 71 kit cells account for 1,008 of them and the DAC's decoders (fourteen nor4_2 and nine nor3_2 cells) for about 330. Each accepted time point costs device evaluation rather than matrix work, so KLU is used and device bypass is kept off.
 
 A latch of the clock generator can jump to its other state inside one large accepted step while none of its inputs has moved, and ngspice accepts the point. With a 1 ns maximum step at the default trtol this lost output edges (see below). The settings were therefore chosen by ``make convergence``, which runs func at tt and ff_cold with each candidate and with a reference at a finer step, and compares the delay of every period.
 
@@ -134,6 +134,8 @@ The clean-clone run of ``.ci/run`` on commit b52ed58 took 56 minutes on 8 cores,
      - logic
 
 In the earlier CI runs the channel cost about 230 wall seconds a simulated microsecond with eight runs sharing the machine (206 for dnl in the b52ed58 run), so dnl's single run of 11.47 us sets the length of CI. Sign-off starts the runs in the order of the specification's rows, so dnl waited 4.6 minutes for func and gain to free a core, and the clock generator's planted fault took another 4 minutes after the last bench. ``make ci`` therefore runs the three configurations side by side. A second clean-clone run with that change, on an otherwise idle machine, took 62 minutes and ended in the same verdicts: ``make all`` took 9.5 minutes, dnl started 14.5 minutes in and ran 44 minutes, and the planted fault took 4 more. dnl's codes stay in one run, because the specification asks for DNL with the code stepped once per period in one transient; CI's length is cut around that run instead. Starting all 13 settle runs of ``make ic`` at once instead of eight took 6.4 minutes (6.5 minutes in a later run), with each run needing 227 CPU s instead of about 200. Against the 8.3 minutes that two waves took in CI that saves about two minutes, so ``make ic`` now starts them all. The gain bench runs two periods at code 96 instead of five (0.67 us, not 0.97 us), because three of its runs are among the first eight that sign-off starts and dnl waits for the third of them to end. ``make ci`` runs the drawn blocks' configurations at nice 10 (with patience 4), so they use the cores that the channel's benches leave idle. With these changes, and with the model, logic, flow and jitter benches added, a clean-clone run of ``.ci/run`` (commit b52ed58, otherwise idle machine) took 56 minutes: ``make all`` and the tests 7.4 minutes, dnl started 2.9 minutes into sign-off and ran 39.4 minutes, and the two planted faults took 5.3 minutes after it. That is under the 60-minute bound and well over the 30-minute aim, and dnl's single run still sets it. The runs measure from each run's third period, against its 31st before the logic started armed; without that the mismatch bench alone would take about as long as the whole run does now.
+
+The clean-clone run of ``.ci/run`` on commit ea3e87e took 32 minutes on an otherwise idle machine. ``make all`` and the tests took about 4 minutes (``make ic`` 2.5), dnl started 4.3 minutes in and ran 1430 s, and the three planted faults took 232 s. Bench wall times in that run (flow/ci_report.py): dnl 1430 s, func 1000 s over 5 runs (212 s the longest), mismatch 2537 s over 30, supply 694 s, gain 547 s, drift 414 s, power 164 s, model 447 s, model_fit 128 s, jitter 167 s, and clkgen, dac, comp, loop and startup 1771 s over 25 runs. The machine ran these benches about twice as fast as in the runs above (plain whole-channel runs of the Vref step cost 93 to 115 CPU s a simulated microsecond, against about 206 wall s for dnl in the b52ed58 run), so these times are not comparable with them. The logic grew from 57 to 71 cells with the stale-B decision, about 6% more devices in the channel, so on the slower machine dnl alone would take about 42 minutes and CI about 58 minutes, close to the 60-minute bound.
 
 Design failures
 ---------------
