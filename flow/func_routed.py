@@ -101,7 +101,7 @@ def armed(lines):
 
 def initial_conditions(spice, folder):
     # name each flip-flop by its register, since the flow moves some Q nets onto buffered nets (arm on net11)
-    flops, view = {}, []
+    flops = {}
     for line in spice.read_text().splitlines():
         words = line.split()
         if len(words) < 2 or not STORAGE_CELL.match(words[-1]):
@@ -110,10 +110,7 @@ def initial_conditions(spice, folder):
         if not match:
             fail(f"flip-flop {words[0]} carries no register name")
         flops[words[0]] = (match[1], words[-1])
-        view.append(f"{words[0]} {match[1]} {words[-1]}")
-    registers = folder / "registers.txt"
-    registers.write_text("\n".join(view) + "\n")
-    logic = make_ic.logic_state(registers)
+    logic = make_ic.logic_state(spice, register_of=lambda words: REGISTER.match(words[0])[1])
 
     # require every flip-flop to get its state
     levels = armed(logic)

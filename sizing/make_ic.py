@@ -114,14 +114,15 @@ def choose(table, name):
     return text
 
 
-def logic_state(netlist):
-    """.ic lines that put every flip-flop of the logic in its armed state."""
+def logic_state(netlist, register_of=lambda words: words[-2]):
+    """.ic lines that put every flip-flop of the logic in its armed state, each named by its Q net
+    unless register_of names it from the instance line's words."""
     lines = []
     for line in netlist.read_text().splitlines():
         words = line.split()
         if not words or not re.match(r"sky130_fd_sc_hd__dfrt[pn]_1$", words[-1]):
             continue
-        instance, output = words[0], words[-2]
+        instance, output = words[0], register_of(words)
         match = re.match(r"^(.*?)(\d*)$", output)
         register, bit = match[1], int(match[2] or 0)
         high = bool(ARMED.get(register, 0) >> bit & 1)
