@@ -7,9 +7,9 @@ CONFIG := signoff/nepramp.toml
 # every configuration, the channel first
 CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables ctrl ctrl-check ctrl-flow ic test signoff demo clean ci restart convergence crossed sigma-split sigma-split-drawn datasheet pictures mismatch-long spread
+.PHONY: all setup tables extracted views ctrl ctrl-check ctrl-flow ic test signoff demo clean ci restart convergence crossed sigma-split sigma-split-drawn datasheet pictures mismatch-long spread
 
-all: tables ctrl ic layout
+all: tables ctrl ic layout views
 
 # Python packages that the scripts and tests import
 setup:
@@ -37,10 +37,28 @@ $(BUILD)/ctrl/nepramp_ctrl.v: rtl/nepramp_ctrl.sv flow/synth.ys $(BUILD)/ctrl/tt
 $(BUILD)/ctrl/nepramp_ctrl.spice: $(BUILD)/ctrl/nepramp_ctrl.v flow/netlist2spice.py
 	$(PYTHON) flow/netlist2spice.py $< $@
 
+# every cell with a layout, the kit cells included, extracted (capacitance only)
+EXTRACTED := $(BUILD)/extracted/.done
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(CONFIG) $(BUILD)/layout/nepramp_ramp.gds $(BUILD)/layout/nepramp_comp.gds
+	signoff extract $(CONFIG) --to $(BUILD)/extracted --out $(BUILD)/extract > $(BUILD)/extract.log 2>&1 || { cat $(BUILD)/extract.log; exit 1; }
+	touch $@
+
+# blocks of kit cells ahead of their cells' extracted netlists, as the channel's benches simulate them
+VIEWS := $(BUILD)/views/nepramp_clkgen.spice $(BUILD)/views/nepramp_dac.spice $(BUILD)/views/nepramp_ctrl.spice
+views: $(VIEWS)
+
+$(BUILD)/views/nepramp_%.spice: circuits/nepramp_%.spice flow/kit_views.py $(EXTRACTED)
+	$(PYTHON) flow/kit_views.py $< $@
+
+$(BUILD)/views/nepramp_ctrl.spice: $(BUILD)/ctrl/nepramp_ctrl.spice flow/kit_views.py $(EXTRACTED)
+	$(PYTHON) flow/kit_views.py $< $@
+
 # settled loop state for whole-channel benches
 ic: $(BUILD)/ic/nepramp_ic.spice
 
-$(BUILD)/ic/nepramp_ic.spice: sizing/make_ic.py sizing/kit.py benches/settle.sp benches/dac_load.sp $(BUILD)/ctrl/nepramp_ctrl.spice circuits/nepramp_ota.spice circuits/nepramp_isrc.spice circuits/nepramp_ramp.spice circuits/nepramp_comp.spice circuits/nepramp_dac.spice circuits/nepramp_clkgen.spice
+$(BUILD)/ic/nepramp_ic.spice: sizing/make_ic.py sizing/kit.py benches/settle.sp benches/dac_load.sp $(EXTRACTED) $(BUILD)/ctrl/nepramp_ctrl.spice circuits/nepramp_ota.spice circuits/nepramp_isrc.spice circuits/nepramp_ramp.spice circuits/nepramp_comp.spice circuits/nepramp_dac.spice circuits/nepramp_clkgen.spice
 	$(PYTHON) sizing/make_ic.py $@
 
 # drawn cells
@@ -102,11 +120,11 @@ ci: setup
 	exit $$status
 
 # zero bias and a 10 us clock stop, at tt (40 us of the whole channel)
-restart: setup ctrl
+restart: setup ctrl extracted
 	$(PYTHON) flow/longrun.py benches/restart.sp --corner tt --post $(PYTHON) benches/delays.py restart --stop 12.02e-6 --restart 22.02e-6
 
 # func at tt and ff_cold with the chosen solver settings against a four times finer step (about an hour on four cores)
-convergence: setup ctrl ic
+convergence: setup ctrl ic extracted
 	$(PYTHON) flow/convergence.py --reference 0.0625n --candidate chosen:0.25n
 
 # each block's shortest bench where process, supply, temperature and passives cross
@@ -114,12 +132,11 @@ crossed: setup
 	$(PYTHON) flow/crossed.py
 
 # delay sigma at code 96 split into its block parts, 30 seeds at tt
-sigma-split: setup
+sigma-split: setup extracted
 	$(PYTHON) flow/sigma_split.py
 
 # the same split with the drawn ramp and comparator, from their extracted netlists
-sigma-split-drawn: setup layout
-	signoff extract $(CONFIG) nepramp_comp nepramp_ramp --to $(BUILD)/extracted --out $(BUILD)/extract
+sigma-split-drawn: setup views
 	$(PYTHON) flow/sigma_split.py --drawn $(BUILD)/extracted --out $(BUILD)/sigma-drawn
 
 # datasheet tables and plots from a finished sign-off run of every configuration (committed)
@@ -135,19 +152,17 @@ pictures: layout
 	$(PYTHON_EXE) layout/picture.py $(BUILD)/layout/nepramp_comp.gds doc/nepramp_comp_layout.png 800 760
 
 # delay sigma across channels at every code: the model fitted at tt with the block sigmas of the split, drawn cells extracted
-spread: setup layout ic
-	signoff extract $(CONFIG) nepramp_comp nepramp_ramp --to $(BUILD)/extracted --out $(BUILD)/extract
+spread: setup views ic
 	$(PYTHON) flow/spread.py --extracted $(BUILD)/extracted
 
 # one mismatch sample at code 96 for 3.5 us: how far the delay moves after the third period as the loop settles
-mismatch-long: setup ctrl ic
+mismatch-long: setup ctrl ic extracted
 	$(PYTHON) flow/longrun.py benches/mismatch.sp --corner tt --seed 7 --set mismatch_stop=3.47u --out build/long/mismatch-long --post $(PYTHON) benches/delays.py long
 
 # code 111 through a 4% step on Vref, drawn ramp and comparator, at tt and ss_hot side by side
 .PHONY: vref-step
 VREF_STEP_CORNERS := tt ss_hot
-vref-step: setup ctrl ic layout
-	signoff extract $(CONFIG) nepramp_comp nepramp_ramp --to $(BUILD)/extracted --out $(BUILD)/extract
+vref-step: setup ic views
 	status=0; pids=""; \
 	for corner in $(VREF_STEP_CORNERS); do \
 	  mkdir -p $(BUILD)/long/vref_step; \
@@ -162,8 +177,7 @@ vref-step: setup ctrl ic layout
 # func at tt on the routed logic with its clock tree and wires, the ramp and comparator extracted
 ROUTED := $(BUILD)/flow/results/sky130hd/nepramp_ctrl/base/6_final.v
 .PHONY: func-routed
-func-routed: setup ic layout $(ROUTED)
-	signoff extract $(CONFIG) nepramp_comp nepramp_ramp --to $(BUILD)/extracted --out $(BUILD)/extract
+func-routed: setup ic views $(ROUTED)
 	$(PYTHON) flow/func_routed.py --extracted $(BUILD)/extracted
 
 $(ROUTED):

@@ -22,7 +22,7 @@ vfire fires 0 pwl(0 {supply} 25n {supply} 25.2n 0 28n 0 28.2n {supply}
 xfire fires 0 0 vdd vdd fire sky130_fd_sc_hd__inv_1
 
 * device under test
-xdut vdd 0 clk ph1 ph1b ph2 ph2b arm force fire rst_g run out nepramp_clkgen
+xdut vdd 0 clk ph1 ph1b ph2 ph2b arm force fire rst_g run busy out nepramp_clkgen
 
 * switch gates of the current source, about 20 fF each
 xph1 0 ph1 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6 nf=1
@@ -33,16 +33,17 @@ xph2b 0 ph2b 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10
 * ramp reset switch gate, about 30 fF
 xrst 0 rst_g 0 0 sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.6 ps=14.6 nf=1
 
-* output load and the logic input on run
+* output load and the logic inputs on run and busy
 xout out 0 0 vdd vdd outb sky130_fd_sc_hd__inv_4
 cout out 0 20f
 xrun run 0 0 vdd vdd runb sky130_fd_sc_hd__inv_1
+xbusy busy 0 0 vdd vdd busyb sky130_fd_sc_hd__inv_1
 
 .csparam own_vdd = {vdd}
 
 .control
 set num_threads=1
-save v(clk) v(fire) v(rst_g) v(out) v(ph1) v(ph2) v(run) v(xdut.q) v(xdut.p)
+save v(clk) v(fire) v(rst_g) v(out) v(ph1) v(ph2) v(run) v(busy) v(xdut.q) v(xdut.p)
 
 * each supply gets its own transient, so results are kept as variables
 * edge paths at both ends of the supply range, the rest at the corner's own supply
@@ -126,6 +127,15 @@ foreach run 1 2 3
   let run_delay_fall = 1e9*(run_fall - q_fall)
   echo run delay $&run_delay_rise ns after the ramp starts, $&run_delay_fall ns after it stops
 
+  * busy's fall behind the ramp latch in period 2
+  let busy_fall = -1
+  meas tran busy_fall when v(busy)=$&half fall=1 from=110n
+  if busy_fall < 0
+    let failed = failed + 1
+  end
+  let busy_delay_fall = 1e9*(busy_fall - q_fall)
+  echo busy falls $&busy_delay_fall ns after the ramp stops
+
   * ramp latch q, 10 to 90% of both edges in period 2
   let low_level = 0.1*$level
   let high_level = 0.9*$level
@@ -195,6 +205,7 @@ foreach run 1 2 3
   set width_$tag = "$&width"
   set run_delay_rise_$tag = "$&run_delay_rise"
   set run_delay_fall_$tag = "$&run_delay_fall"
+  set busy_delay_fall_$tag = "$&busy_delay_fall"
   set q_slew_$tag = "$&q_slew"
   set uncleared_$tag = "$&uncleared"
   set missed_$tag = "$&missed"
@@ -225,6 +236,7 @@ else
   let run_delay_ns_rise = $run_delay_rise_own
   let run_delay_ns_fall = $run_delay_fall_own
   let run_delay_ns = min(run_delay_ns_rise, run_delay_ns_fall)
+  let busy_delay_ns_fall = $busy_delay_fall_own
   let q_slew_ns = max(max($q_slew_lo, $q_slew_hi), $q_slew_own)
   let uncleared_periods = $uncleared_lo + $uncleared_hi + $uncleared_own
   let missed_periods = $missed_lo + $missed_hi + $missed_own
@@ -237,7 +249,7 @@ else
   print clk_to_rstg_ns_lo clk_to_rstg_ns_hi clk_to_rstg_shift_ns
   print fire_to_out_ns_lo fire_to_out_ns_hi fire_to_out_shift_ns
   print gap_ns_min_lo gap_ns_max_lo gap_ns_min_hi gap_ns_max_hi gap_ns_min gap_ns_max
-  print pulse_ns pulse_ns_min pulse_ns_max run_delay_ns_rise run_delay_ns_fall run_delay_ns q_slew_ns
+  print pulse_ns pulse_ns_min pulse_ns_max run_delay_ns_rise run_delay_ns_fall run_delay_ns busy_delay_ns_fall q_slew_ns
   print forced_out_edges forced_rstg_falls unarmed_out_edges unarmed_rstg_falls missed_periods uncleared_periods
 end
 .endc

@@ -156,14 +156,56 @@ def late_change(rows, count=2):
             "bad_periods": bad_periods(rows)}
 
 
-def function_figures(rows):
-    delays = code_delays(rows)
+def worst_error_lsb(delays):
     require(delays, [0])
-    worst = 0.0
-    for code, delay in delays.items():
-        worst = max(worst, abs(delay - delays[0] - code * LSB) / LSB)
-    figures = {"worst_error_lsb": worst, "bad_periods": bad_periods(rows), "inl_lsb": inl_lsb(delays),
-               "reset_memory_lsb": reset_memory_lsb(rows), "repeat_spread_lsb": repeat_spread_lsb(rows)}
+    return max(abs(delay - delays[0] - code * LSB) / LSB for code, delay in delays.items())
+
+
+def logic_timing(columns, rows):
+    """Latest falls of run and busy after their clock edge, and the least time between register B's
+    last change in a period (the sel pins) and the next edge."""
+    names = ["xchan.run", "xchan.busy"] + [f"xchan.sel{bit}" for bit in range(CODE_BITS)]
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise RecordError(f"record lacks {', '.join(missing)}")
+    time = columns["time"]
+    half = 0.5 * np.max(columns["clk"])
+    falls = {name: crossings(time, columns[f"xchan.{name}"], half, rising=False) for name in ("run", "busy")}
+    changes = np.sort(np.concatenate([crossings(time, columns[f"xchan.sel{bit}"], half, rising)
+                                      for bit in range(CODE_BITS) for rising in (True, False)]))
+    latest = {"run": [], "busy": []}
+    margins = []
+    for row in rows:
+        edge, following = row["edge"], row["following"]
+        for name, found in falls.items():
+            inside = found[(found >= edge) & (found < following)]
+            if len(inside):
+                latest[name].append(inside[-1] - edge)
+        inside = changes[(changes >= edge) & (changes < following)]
+        if len(inside):
+            margins.append(following - inside[-1])
+    if not latest["run"] or not latest["busy"] or not margins:
+        raise RecordError("no period in which run and busy fall and register B changes")
+    return {"run_fall_ns": max(latest["run"]) * 1e9, "busy_fall_ns": max(latest["busy"]) * 1e9,
+            "b_margin_ns": min(margins) * 1e9}
+
+
+def function_figures(rows):
+    """The function figures. Where a period without an out edge leaves a figure without the
+    periods that it needs, that figure is left out, so that its row reads unmeasured, and the
+    edge count is still given."""
+    bad = bad_periods(rows)
+    delays = code_delays(rows)
+    figures = {"bad_periods": bad}
+    for name, measure in (("worst_error_lsb", lambda: worst_error_lsb(delays)), ("inl_lsb", lambda: inl_lsb(delays)),
+                          ("reset_memory_lsb", lambda: reset_memory_lsb(rows)),
+                          ("repeat_spread_lsb", lambda: repeat_spread_lsb(rows))):
+        try:
+            figures[name] = measure()
+        except RecordError as error:
+            if not bad:
+                raise
+            print(f"delays: {name} not measured after {bad} bad periods: {error}", file=sys.stderr)
     figures.update({f"delay_code{code}_ns": delays[code] * 1e9 for code in sorted(delays)})
     return figures
 
@@ -420,9 +462,12 @@ SINGLE_RECORD = {
 def figures_for(mode, folder, stop=None, restart=None):
     folder = Path(folder)
     if mode in SINGLE_RECORD:
-        rows = periods(load(folder / "edges.txt"))
+        columns = load(folder / "edges.txt")
+        rows = periods(columns)
         figures = SINGLE_RECORD[mode](rows)
         figures["settle_error_pct"] = settle_error_pct(rows)
+        if mode == "func":
+            figures.update(logic_timing(columns, rows))
     elif mode in ("drift", "supply"):
         low_columns, high_columns = load(folder / "edges_low.txt"), load(folder / "edges_high.txt")
         low_rows, high_rows = periods(low_columns), periods(high_columns)

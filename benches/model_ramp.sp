@@ -39,10 +39,11 @@ rslow vth_r vth {rtest}
 .model swtap sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 * clock generator armed in every period
-xclkgen vdd 0 clk ph1 ph1b ph2 ph2b vdd 0 fire rst_g run out nepramp_clkgen
+xclkgen vdd 0 clk ph1 ph1b ph2 ph2b vdd 0 fire rst_g run busy out nepramp_clkgen
 xoutload out 0 0 vdd vdd out_b sky130_fd_sc_hd__inv_4
 cout out 0 20f
 crun run 0 5f
+cbusy busy 0 5f
 
 * current source, ramp and comparator, with the reference branch's current probed at x
 xota vdd 0 x vref vgp vbn nepramp_ota

@@ -33,10 +33,11 @@ vclk clk_src 0 pulse(0 {vdd} {tclk/2} {edge} {edge} {tclk/2-edge} {tclk})
 rclk clk_src clk 1k
 
 * clock generator armed in every period, so the ramp runs as in the channel
-xclkgen vdd 0 clk ph1 ph1b ph2 ph2b vdd 0 fire rst_g run out nepramp_clkgen
+xclkgen vdd 0 clk ph1 ph1b ph2 ph2b vdd 0 fire rst_g run busy out nepramp_clkgen
 xoutload out 0 0 vdd vdd out_b sky130_fd_sc_hd__inv_4
 cout out 0 20f
 crun run 0 5f
+cbusy busy 0 5f
 
 * current source and ramp
 xota vdd 0 x vref vgp vbn nepramp_ota

@@ -12,8 +12,8 @@ xdac vdd vss vref sel0 sel1 sel2 sel3 sel4 sel5 sel6 selb0 selb1 selb2 selb3 sel
 xcomp vdd vss ramp vth vgp vgc fire nepramp_comp
 
 * edge paths and control
-xclkgen vdd vss clk ph1 ph1b ph2 ph2b arm force fire rst_g run out nepramp_clkgen
-xctrl vdd vss clk rst_n run bias_ok code0 code1 code2 code3 code4 code5 code6
+xclkgen vdd vss clk ph1 ph1b ph2 ph2b arm force fire rst_g run busy out nepramp_clkgen
+xctrl vdd vss clk rst_n run busy bias_ok code0 code1 code2 code3 code4 code5 code6
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 selb0 selb1 selb2 selb3 selb4 selb5 selb6 arm force nepramp_ctrl
 
 * wire estimates between blocks

@@ -1,6 +1,6 @@
 * Nepramp clock generator
 
-.subckt nepramp_clkgen vdd vss clk ph1 ph1b ph2 ph2b arm force fire rst_g run out
+.subckt nepramp_clkgen vdd vss clk ph1 ph1b ph2 ph2b arm force fire rst_g run busy out
 
 * clock input buffer
 xckb clk vss vss vdd vdd ckb sky130_fd_sc_hd__clkinv_4 $ sharpens the 200 ps pin edge, three gate loads
@@ -66,6 +66,11 @@ xren qe qr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 xrep qe qr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ vth_v 1.12 at L 0.5, ss_cold table, switches at 0.4 vdd
 xrd qe vss vss vdd vdd run sky130_fd_sc_hd__buf_2 $ flip-flop input of the logic plus wire
 
+* busy, the ramp latch state with run's delayed rise and a prompt fall
+* Register B loads as busy falls. Loading it on run's delayed fall left it 1.3 ns short of the next edge
+* after code 111 at ss_hot, and the stale test then raised force and lost that period.
+xbusy q qe vss vss vdd vdd busy sky130_fd_sc_hd__and2_1 $ load-clock gate of the logic plus wire
+
 * wire estimates
 cwph1 ph1 vss 10f $ wire estimate
 cwph1b ph1b vss 10f $ wire estimate
@@ -74,6 +79,7 @@ cwph2b ph2b vss 10f $ wire estimate
 cwrst_g rst_g vss 10f $ wire estimate
 cwout out vss 10f $ wire estimate
 cwrun run vss 10f $ wire estimate
+cwbusy busy vss 10f $ wire estimate
 cwfire fire vss 5f $ wire estimate
 
 .ends nepramp_clkgen

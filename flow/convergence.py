@@ -30,7 +30,7 @@ def variant(deck, max_step, options):
 def simulate(bench, corner, label, max_step, options, out):
     entry = kit.corner(corner)
     folder = out / label / corner
-    deck = variant(kit.compose(ROOT / "benches" / f"{bench}.sp", entry, LEAVES), max_step, options)
+    deck = variant(kit.compose(ROOT / "benches" / f"{bench}.sp", entry, LEAVES, kit_cells=kit.EXTRACTED), max_step, options)
     print(f"convergence: {label} at {corner} started", flush=True)
     started = time.time()
     log = kit.run(deck, folder)

@@ -150,7 +150,7 @@ def compose(spice, ic, extracted):
             leaves.append(str(extracted / Path(leaf).name))
         else:
             leaves.append(leaf)
-    deck = kit.compose(DECK, kit.corner("tt"), leaves)
+    deck = kit.compose(DECK, kit.corner("tt"), leaves, kit_cells=extracted)
     deck, count = re.subn(rf"^\.include {re.escape(str(IC))}$", f".include {ic}", deck, flags=re.M)
     if count != 1:
         fail(f"{DECK.name} includes {IC.name} {count} times, not once")

@@ -48,7 +48,7 @@ def main():
         if leaf not in LEAVES:
             print(f"longrun: extracted {leaf}", flush=True)
     started = time.time()
-    deck = kit.compose(ROOT / args.deck, entry, leaves, args.seed)
+    deck = kit.compose(ROOT / args.deck, entry, leaves, args.seed, kit_cells=kit.EXTRACTED)
     for setting in args.set:
         name, _, value = setting.partition("=")
         deck, count = re.subn(rf"^\.param {re.escape(name)} = .*$", f".param {name} = {value}", deck, flags=re.M)

@@ -98,7 +98,7 @@ def check_capacitors(deck):
 
 
 def deck_text(part, seed, entry):
-    text = kit.compose(ROOT / part["deck"], entry, part["leaves"])
+    text = kit.compose(ROOT / part["deck"], entry, part["leaves"], kit_cells=kit.EXTRACTED)
     nominal = kit.header(entry)
     if nominal not in text:
         raise SystemExit(f"{part['deck']}: model header not found")

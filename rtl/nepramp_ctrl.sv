@@ -4,6 +4,7 @@ module nepramp_ctrl (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       run,
+    input  logic       busy,
     input  logic       bias_ok,
     input  logic [6:0] code,
     output logic [6:0] sel,
@@ -55,8 +56,10 @@ module nepramp_ctrl (
         if (!rst_n) code_a <= '0;
         else        code_a <= code;
 
-    // Load B once clk and run are both low: after fire, after a forced reset, or with no ramp
-    assign load_clk  = ~(clk | run);
+    // Load B once clk and busy are both low: after fire, after a forced reset, or with no ramp.
+    // busy is the ramp latch with a prompt fall, so B loads within a gate delay of fire, while
+    // the lost-fire decision below waits for run, whose fall is delayed for its hold margin.
+    assign load_clk  = ~(clk | busy);
     assign code_next = code_a > CODE_MAX ? CODE_MAX : code_a;
 
     always_ff @(posedge load_clk or negedge rst_n)

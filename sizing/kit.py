@@ -7,6 +7,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+# extracted kit cells and drawn cells (make extracted), which whole-channel runs simulate
+EXTRACTED = ROOT / "build" / "extracted"
 LIMITS = ROOT / "signoff" / "nepramp.limits.toml"
 RESCAP = {"nom": "typical", "high": "high", "low": "low"}
 
@@ -76,12 +78,21 @@ def header(entry, mismatch=False):
     return "\n".join(lines) + "\n"
 
 
-def compose(deck_path, entry, leaves=(), seed=None):
+def compose(deck_path, entry, leaves=(), seed=None, kit_cells=None):
     """A bench deck for plain ngspice: corner models, kit cells and leaf cells ahead of its body,
-    every relative include made absolute; a seed turns the kit's mismatch on and draws that sample."""
+    every relative include made absolute; a seed turns the kit's mismatch on and draws that sample.
+    kit_cells names a folder of extracted kit cells (CELL.spice) that stand in for the kit's plain ones."""
     lines = Path(deck_path).read_text().split("\n")
     cells = pdk_root().parent.parent / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    head = [lines[0], header(entry, mismatch=seed is not None), f".include {cells}"]
+    head = [lines[0], header(entry, mismatch=seed is not None)]
+
+    # ngspice keeps the first definition of a subcircuit, so the extracted cells go ahead of the library
+    if kit_cells is not None:
+        extracted = sorted(Path(kit_cells).glob("sky130_fd_sc_hd__*.spice"))
+        if not extracted:
+            raise SystemExit(f"no extracted kit cells in {kit_cells}")
+        head += [f".include {path.resolve()}" for path in extracted]
+    head.append(f".include {cells}")
     if seed is not None:
         head.append(f".option seed={seed}")
     for leaf in leaves:

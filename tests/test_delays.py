@@ -13,17 +13,14 @@ import delays  # noqa: E402
 import records  # noqa: E402
 
 LSB = records.LSB
-FUNC_SEQUENCE = [0, 16, 48, 80, 111, 0]
+# the func bench's codes and the periods that each runs
+FUNC_SEQUENCE = [(0, 2), (16, 2), (48, 2), (80, 2), (111, 2), (0, 2), (127, 1), (16, 1)]
 
 
 def func_codes(count):
-    """Pin codes at each edge: the channel's func sequence, two periods each from edge 2."""
-    codes = [0] * count
-    for index in range(count):
-        step = index - 1
-        if step >= 0:
-            codes[index] = FUNC_SEQUENCE[min(step // 2, len(FUNC_SEQUENCE) - 1)]
-    return codes
+    """Pin codes at each edge: the channel's func sequence from edge 2, its last code held."""
+    sequence = [code for code, periods in FUNC_SEQUENCE for _ in range(periods)]
+    return [0] + [sequence[min(index, len(sequence) - 1)] for index in range(count - 1)]
 
 
 def linear(offset, gain=1.0, bow=None):
@@ -337,3 +334,54 @@ def test_vref_step_needs_its_reference_and_its_last_periods(tmp_path):
     text[200] = text[200].replace("e", "x", 1)
     (tmp_path / "edges.txt").write_text("\n".join(text) + "\n")
     assert delays.main(["vref_step", str(tmp_path)]) == 1
+
+
+def test_lost_period_keeps_the_edge_count(tmp_path):
+    print("func: code 0 right after code 111 lost, so reset_memory is left out and the edge count kept")
+    records.write(tmp_path / "edges.txt", 1.47e-6, linear(3e-9), func_codes(16), drop_out={12})
+    figures = delays.figures_for("func", tmp_path)
+    assert figures["bad_periods"] == 1
+    assert "reset_memory_lsb" not in figures
+    assert figures["worst_error_lsb"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_sequence_without_code_0_after_111_fails(tmp_path):
+    print("func: a sequence that never steps from code 111 to code 0 fails when every period fired")
+    records.write(tmp_path / "edges.txt", 1.47e-6, linear(3e-9), [0] + [16] * 8 + [111] * 7)
+    with pytest.raises(delays.RecordError):
+        delays.figures_for("func", tmp_path)
+
+
+def test_logic_timing_of_code_111(tmp_path):
+    print("func: run and busy fall 3 and 1 ns after code 111's out edge, B changes 1.4 ns after busy")
+    records.write(tmp_path / "edges.txt", 1.47e-6, linear(3e-9), func_codes(16))
+    figures = delays.figures_for("func", tmp_path)
+    last = 3.0 + 111 * LSB * 1e9
+    assert figures["run_fall_ns"] == pytest.approx(last + 3.0, abs=0.01)
+    assert figures["busy_fall_ns"] == pytest.approx(last + 1.0, abs=0.01)
+    assert figures["b_margin_ns"] == pytest.approx(100.0 - last - 2.4, abs=0.01)
+
+    print("func: the same with busy 0.5 ns, run 2 ns and B 1 ns behind")
+    records.write(tmp_path / "edges.txt", 1.47e-6, linear(3e-9), func_codes(16), logic=(0.5e-9, 2e-9, 1e-9))
+    figures = delays.figures_for("func", tmp_path)
+    assert figures["run_fall_ns"] == pytest.approx(last + 2.0, abs=0.01)
+    assert figures["b_margin_ns"] == pytest.approx(100.0 - last - 1.5, abs=0.01)
+
+
+def test_logic_timing_picks_the_latest_in_both_orders(tmp_path):
+    print("func: one code-111 period 1 ns late sets run's latest fall, first or second")
+    last = 3.0 + 111 * LSB * 1e9
+    for late in (10, 11):
+        def delay(index, code):
+            return 3e-9 + code * LSB + (1e-9 if index == late else 0.0)
+
+        records.write(tmp_path / "edges.txt", 1.47e-6, delay, func_codes(16))
+        assert delays.figures_for("func", tmp_path)["run_fall_ns"] == pytest.approx(last + 4.0, abs=0.01)
+
+
+def test_record_without_run_fails(tmp_path):
+    print("func: a record without run, busy and sel fails")
+    names = ["clk", "out", "xchan.x"] + [f"code{bit}" for bit in range(7)]
+    records.write(tmp_path / "edges.txt", 1.47e-6, linear(3e-9), func_codes(16), names=names)
+    with pytest.raises(delays.RecordError):
+        delays.figures_for("func", tmp_path)

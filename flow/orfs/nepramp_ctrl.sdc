@@ -15,11 +15,14 @@ set code_ports [get_ports {code[*]}]
 set_input_delay -clock clk -max 50.0 $code_ports
 set_input_delay -clock clk -min 10.0 $code_ports
 
-# Constrain run from the clock generator
-# run rises at least 2.6 ns after clk (clkgen bench at ff_cold and ff_hot, 1.98 V: 2.69 ns),
-# and falls by 95 ns after code 111 fires. Later than that is a lost fire, which the logic samples on purpose.
-set_input_delay -clock clk -max 95.0 [get_ports run]
+# Constrain run and busy from the clock generator
+# Both rise at least 2.6 ns after clk (clkgen bench at ff_cold and ff_hot, 1.98 V: 2.69 ns). After code 111
+# fires, busy falls by 95.5 ns and run by 98 ns (func at ss_hot: 94.8 and 97.6 ns, the channel's rows run_fall
+# and busy_fall hold every corner to these). Later than that is a lost fire, which the logic samples on purpose.
+set_input_delay -clock clk -max 98.0 [get_ports run]
 set_input_delay -clock clk -min 2.6 [get_ports run]
+set_input_delay -clock clk -max 95.5 [get_ports busy]
+set_input_delay -clock clk -min 2.6 [get_ports busy]
 
 # Cut the asynchronous inputs
 # bias_ok enters through bias_sync. Reset release reaches the counter through reset_sync,
@@ -32,7 +35,7 @@ set_load 0.02 [all_outputs]
 set_output_delay -clock clk -max 10.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
-# Find the gate that joins clk and run into register B's load clock
+# Find the gate that joins clk and busy into register B's load clock
 # Buffers and inverters that the flow adds are walked through, so the gate is found at every step.
 proc gate_loads {net} {
     set found {}
@@ -52,17 +55,17 @@ proc gate_loads {net} {
 }
 
 proc load_clock_pin {} {
-    foreach load [gate_loads [get_nets run]] {
+    foreach load [gate_loads [get_nets busy]] {
         set output [get_pins -of_objects [get_cells -of_objects $load] -filter "direction == output"]
         if {[llength $output] != 1} { continue }
         foreach sink [gate_loads [get_nets -of_objects $output]] {
             if {[string match CLK* [get_property $sink lib_pin_name]]} { return $output }
         }
     }
-    error "no gate joins clk and run"
+    error "no gate joins clk and busy"
 }
 
-# Declare register B's load clock, NOT(clk OR run)
+# Declare register B's load clock, NOT(clk OR busy)
 set load_pin [load_clock_pin]
 set invert {}
 if {[string match *nor* [get_property [get_cells -of_objects $load_pin] ref_name]]} { set invert -invert }

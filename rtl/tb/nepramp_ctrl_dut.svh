@@ -3,7 +3,7 @@
 `ifdef GATES
     localparam string VIEW = "gate netlist";
     nepramp_ctrl dut (
-        .clk(clk), .rst_n(rst_n), .run(run), .bias_ok(bias_ok),
+        .clk(clk), .rst_n(rst_n), .run(run), .busy(busy), .bias_ok(bias_ok),
         .\code[0] (code[0]), .\code[1] (code[1]), .\code[2] (code[2]), .\code[3] (code[3]),
         .\code[4] (code[4]), .\code[5] (code[5]), .\code[6] (code[6]),
         .\sel[0] (sel[0]), .\sel[1] (sel[1]), .\sel[2] (sel[2]), .\sel[3] (sel[3]),
@@ -15,7 +15,7 @@
 `else
     localparam string VIEW = "RTL";
     nepramp_ctrl dut (
-        .clk(clk), .rst_n(rst_n), .run(run), .bias_ok(bias_ok), .code(code),
+        .clk(clk), .rst_n(rst_n), .run(run), .busy(busy), .bias_ok(bias_ok), .code(code),
         .sel(sel), .selb(selb), .arm(arm), .force_reset(force_reset)
     );
 `endif

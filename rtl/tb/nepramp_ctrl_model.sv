@@ -1,11 +1,10 @@
 // Channel control reference model
 
-// Each alternative holds one possible state of the logic. A run fall at a rising edge may be taken
-// before it, after it, or before it for register B and after it for the lost-fire decision, so the
-// testbench follows all three until a check picks one.
+// Each alternative holds one possible state of the logic. A fall of busy or of run at a rising edge
+// may be taken before it or after it, so the testbench follows both until a check picks one.
 module nepramp_ctrl_model;
 
-    localparam int ALTERNATIVES = 3;
+    localparam int ALTERNATIVES = 2;
     localparam int CODE_LIMIT = 111;
     localparam int QUALIFYING_PERIODS = 16;
     localparam int SYNC_STAGES = 2;
@@ -72,15 +71,15 @@ module nepramp_ctrl_model;
     endfunction
 
     // Falling clk edge
-    function automatic void fall(input int index, input bit run);
+    function automatic void fall(input int index, input bit busy);
         if (in_reset[index]) return;
         force_reset[index] = 0;
         arm[index] = qualified[index];
-        if (!run) load(index);
+        if (!busy) load(index);
     endfunction
 
-    // Falling run
-    function automatic void run_falls(input int index, input bit clk);
+    // Falling busy
+    function automatic void busy_falls(input int index, input bit clk);
         if (in_reset[index]) return;
         if (!clk) load(index);
     endfunction

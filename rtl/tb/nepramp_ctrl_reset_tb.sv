@@ -7,6 +7,7 @@ module nepramp_ctrl_reset_tb;
     logic       clk = 1'bx;
     logic       rst_n = 1'bx;
     logic       run = 1'bx;
+    logic       busy = 1'bx;
     logic       bias_ok = 1'bx;
     logic [6:0] code = 7'bx;
     wire  [6:0] sel;
@@ -48,18 +49,21 @@ module nepramp_ctrl_reset_tb;
             #20;
         end
 
-        // Move run, bias_ok and code through every level while reset is held
+        // Move run, busy, bias_ok and code through every level while reset is held
         run = 1;
+        busy = 1;
         bias_ok = 1;
         code = 7'h7f;
         #5 clk = 1;
         #5 check("inputs high in reset");
         run = 0;
+        busy = 0;
         bias_ok = 0;
         code = 7'h00;
         #5 clk = 0;
         #5 check("inputs low in reset");
         run = 1'bz;
+        busy = 1'bz;
         code = 7'bz;
         #5 clk = 1;
         #5 check("inputs floating in reset");

@@ -7,16 +7,18 @@ module nepramp_ctrl_tb;
     localparam realtime PERIOD = 100.0;
     localparam realtime RUN_RISE = 3.0;
     localparam realtime FIRE_TO_RUN = 4.0;
+    localparam realtime RUN_LAG = 2.0;
     localparam realtime FORCED_FALL = 3.0;
     localparam realtime SETTLE = 2.0;
-    // A run fall this close before an edge may be taken either side of it, because register B's
-    // load completes one flip-flop delay after run falls (1 ns in the gate view).
+    // A fall of busy or run this close before an edge may be taken either side of it, because the
+    // flip-flops that it reaches act one flip-flop delay after it (1 ns in the gate view).
     localparam realtime LOAD_WINDOW = 1.0;
     localparam real NONE = -1.0;
 
     logic       clk = 0;
     logic       rst_n;
     logic       run = 0;
+    logic       busy = 0;
     logic       bias_ok = 0;
     logic [6:0] code = 0;
     wire  [6:0] sel;
@@ -41,7 +43,9 @@ module nepramp_ctrl_tb;
 
     // Period plan, carried across the edge
     real     run_fall_after_edge = NONE;
+    real     busy_fall_after_edge = NONE;
     bit      run_fall_at_edge = 0;
+    bit      busy_fall_at_edge = 0;
     realtime edge_time = 0;
 
     // Event queue of one period
@@ -49,8 +53,8 @@ module nepramp_ctrl_tb;
     int      event_kinds[$];
 
     typedef enum int {
-        RUN_FALL_FORCED, DECIDE_RAMP, RAMP_START, CHECK, RESET_ASSERT, CODE_CHANGE,
-        BIAS_CHANGE, CLK_FALL, RUN_FALL_FIRE, RESET_RELEASE
+        RUN_FALL_FORCED, BUSY_FALL_FORCED, DECIDE_RAMP, RAMP_START, CHECK, RESET_ASSERT, CODE_CHANGE,
+        BIAS_CHANGE, CLK_FALL, RUN_FALL_FIRE, BUSY_FALL_FIRE, RESET_RELEASE
     } event_kind_t;
 
     function automatic void add_event(real at, int kind);
@@ -99,27 +103,24 @@ module nepramp_ctrl_tb;
     endtask
 
     // One clock period from its rising edge
-    // fire is when run falls after this edge (NONE for code*T/128 plus the comparator and clock generator);
-    // PERIOD or more means the fire is lost and run falls that much after this edge, past the next one.
+    // fire is when run falls after this edge (NONE for code*T/128 plus the comparator and clock generator),
+    // and busy falls RUN_LAG before it; PERIOD or more means the fire is lost and run falls that much
+    // after this edge, past the next one.
     task automatic period(input int code_next, input bit bias_next, input real fire = NONE,
                 input real reset_at = NONE, input real release_at = NONE);
         real fire_at;
         edge_time = $realtime;
 
-        // Rising edge, with run falling on it or not
-        // Alternative 0 takes the fall before the edge, 1 after it, and 2 before it for register B
-        // and after it for the lost-fire decision.
-        if (run_fall_at_edge) begin
+        // Rising edge, with busy or run falling on it or not
+        // Alternative 0 takes the fall before the edge and 1 after it, where busy's fall loads
+        // register B only at the falling edge.
+        if (busy_fall_at_edge || run_fall_at_edge) begin
             model.copy(0, 1);
-            model.copy(0, 2);
-            model.run_falls(0, 0);
-            model.rise(0, code, bias_ok, 0);
-            model.rise(1, code, bias_ok, 1);
-            model.run_falls(1, 1);
-            model.run_falls(2, 0);
-            model.rise(2, code, bias_ok, 1);
-            model.run_falls(2, 1);
-            run = 0;
+            if (busy_fall_at_edge) model.busy_falls(0, 0);
+            model.rise(0, code, bias_ok, run_fall_at_edge ? 1'b0 : run);
+            model.rise(1, code, bias_ok, run_fall_at_edge ? 1'b1 : run);
+            if (busy_fall_at_edge) busy = 0;
+            if (run_fall_at_edge) run = 0;
             clk = 1;
         end else begin
             for (int m = 0; m < model.ALTERNATIVES; m++) if (model.alive[m]) model.rise(m, code, bias_ok, run);
@@ -127,12 +128,15 @@ module nepramp_ctrl_tb;
         end
         note_input();
         run_fall_at_edge = 0;
+        busy_fall_at_edge = 0;
 
         // Plan the period
         event_times.delete();
         event_kinds.delete();
         if (run_fall_after_edge != NONE) add_event(run_fall_after_edge, RUN_FALL_FORCED);
+        if (busy_fall_after_edge != NONE) add_event(busy_fall_after_edge, BUSY_FALL_FORCED);
         run_fall_after_edge = NONE;
+        busy_fall_after_edge = NONE;
         add_event(RUN_RISE - 0.5, DECIDE_RAMP);
         add_event(8.0, CHECK);
         add_event(28.0, CHECK);
@@ -157,20 +161,24 @@ module nepramp_ctrl_tb;
                     run = 0;
                     note_input();
                     if (kind == RUN_FALL_FIRE && PERIOD - at <= LOAD_WINDOW) run_fall_at_edge = 1;
-                    else for (int m = 0; m < model.ALTERNATIVES; m++) if (model.alive[m]) model.run_falls(m, clk);
+                end
+                BUSY_FALL_FORCED, BUSY_FALL_FIRE: begin
+                    busy = 0;
+                    note_input();
+                    if (kind == BUSY_FALL_FIRE && PERIOD - at <= LOAD_WINDOW) busy_fall_at_edge = 1;
+                    else for (int m = 0; m < model.ALTERNATIVES; m++) if (model.alive[m]) model.busy_falls(m, clk);
                 end
                 DECIDE_RAMP: begin
                     // The clock generator starts the ramp when arm was high at the edge and force stays low
-                    if (model.arm[0] && force_reset === 1'b0 && run === 1'b0) begin
-                        add_event(RUN_RISE, RAMP_START);
-                        if (fire_at < PERIOD) add_event(fire_at, RUN_FALL_FIRE);
-                    end
+                    if (model.arm[0] && force_reset === 1'b0 && run === 1'b0) add_event(RUN_RISE, RAMP_START);
                 end
                 RAMP_START: begin
                     run = 1;
+                    busy = 1;
                     note_input();
-                    if (fire_at == PERIOD) run_fall_at_edge = 1;
-                    else if (fire_at > PERIOD) run_fall_after_edge = fire_at - PERIOD;
+                    // busy cannot fall before it has risen
+                    plan_fall(fire_at - RUN_LAG > RUN_RISE ? fire_at - RUN_LAG : RUN_RISE, 1);
+                    plan_fall(fire_at, 0);
                 end
                 CHECK: check();
                 RESET_ASSERT: begin
@@ -194,12 +202,21 @@ module nepramp_ctrl_tb;
                 CLK_FALL: begin
                     clk = 0;
                     note_input();
-                    for (int m = 0; m < model.ALTERNATIVES; m++) if (model.alive[m]) model.fall(m, run);
+                    for (int m = 0; m < model.ALTERNATIVES; m++) if (model.alive[m]) model.fall(m, busy);
                 end
             endcase
         end
         #(edge_time + PERIOD - $realtime);
     endtask
+
+    // Plan a fall in this period, at the next edge or past it
+    function automatic void plan_fall(input real at, input bit of_busy);
+        if (at < PERIOD) add_event(at, of_busy ? BUSY_FALL_FIRE : RUN_FALL_FIRE);
+        else if (at == PERIOD && of_busy) busy_fall_at_edge = 1;
+        else if (at == PERIOD) run_fall_at_edge = 1;
+        else if (of_busy) busy_fall_after_edge = at - PERIOD;
+        else run_fall_after_edge = at - PERIOD;
+    endfunction
 
     // Reset in the middle of a period, release it in the next, and wait for arm
     task automatic reset_and_arm(input int code_value, input int extra_periods = 0);
@@ -245,6 +262,16 @@ module nepramp_ctrl_tb;
         foreach (offsets[i]) begin
             $display("ctrl_bench: run falls %0.3f ns from the edge at %0.1f ns", offsets[i], $realtime + PERIOD);
             period(30 + 5 * i, 1, PERIOD + offsets[i]);
+            period(90 - 5 * i, 1);
+            period(10 + i, 1);
+        end
+
+        // busy falling through the rising edge, run RUN_LAG after it
+        start_case("busy_fall_sweep");
+        reset_and_arm(20, 1);
+        foreach (offsets[i]) begin
+            $display("ctrl_bench: busy falls %0.3f ns from the edge at %0.1f ns", offsets[i], $realtime + PERIOD);
+            period(30 + 5 * i, 1, PERIOD + RUN_LAG + offsets[i]);
             period(90 - 5 * i, 1);
             period(10 + i, 1);
         end

@@ -19,14 +19,16 @@ def ramp_points(changes, level_low=0.0, level_high=VDD, start_level=0.0):
     return points
 
 
-def write(path, until, delays, codes, x_means=None, extra_out=None, drop_out=None, names=None, vref_step=None):
+def write(path, until, delays, codes, x_means=None, extra_out=None, drop_out=None, names=None, vref_step=None,
+          logic=(1e-9, 3e-9, 1.4e-9)):
     """Write a wrdata-style record.
 
     delays(period_index, code) gives the out delay of the period whose edge has that index;
     codes[index] is the code on the pins at edge index (it sets period index + 1).
     extra_out adds a runt and a second rise to each period it names, 3 ns wide or as wide as its
     value where it is a dict; vref_step (time, before, after[, rise]) adds a vref_src column that steps
-    or ramps once.
+    or ramps once. logic gives the falls of busy and run after out and register B's change after busy:
+    both rise 3 ns after each edge, and the sel pins take the code sampled at that edge.
     """
     edges = [PERIOD / 2 + index * PERIOD for index in range(int(until / PERIOD) + 1)]
     edges = [edge for edge in edges if edge < until]
@@ -57,6 +59,25 @@ def write(path, until, delays, codes, x_means=None, extra_out=None, drop_out=Non
     signals = {"clk": ramp_points(clk_changes), "out": ramp_points(out_changes)}
     for bit in range(7):
         signals[f"code{bit}"] = ramp_points(bit_changes[bit])
+
+    # run, busy and register B
+    busy_after, run_after, load_after = logic
+    run_changes, busy_changes, sel_changes = [], [], [[] for _ in range(7)]
+    loaded = 0
+    for index, edge in enumerate(edges[1:], start=1):
+        fire = edge + delays(index, min(codes[index - 1], 111))
+        busy_fall = max(fire + busy_after, edge + 3.5e-9)
+        run_changes += [(edge + 3e-9 - EDGE / 2, VDD), (max(fire + run_after, busy_fall) - EDGE / 2, 0.0)]
+        busy_changes += [(edge + 3e-9 - EDGE / 2, VDD), (busy_fall - EDGE / 2, 0.0)]
+        code = min(codes[index], 111)
+        for bit in range(7):
+            if (code >> bit & 1) != (loaded >> bit & 1):
+                sel_changes[bit].append((busy_fall + load_after - EDGE / 2, VDD * (code >> bit & 1)))
+        loaded = code
+    signals["xchan.run"] = ramp_points(run_changes)
+    signals["xchan.busy"] = ramp_points(busy_changes)
+    for bit in range(7):
+        signals[f"xchan.sel{bit}"] = ramp_points(sel_changes[bit])
     if vref_step:
         time, before, after, rise = (*vref_step, EDGE)[:4]
         signals["vref_src"] = [(0.0, before), (time, before), (time + rise, after)]
@@ -75,7 +96,8 @@ def write(path, until, delays, codes, x_means=None, extra_out=None, drop_out=Non
     period_index = np.floor((grid - PERIOD / 2) / PERIOD).astype(int)
     mean = np.array([x_means(max(index, 0)) for index in period_index])
     columns["xchan.x"] = mean + 0.01 * np.sin(2 * np.pi * grid / (PERIOD / 2))
-    order = names or (["clk", "out", "xchan.x"] + [f"code{bit}" for bit in range(7)] + ["vref_src"])
+    order = names or (["clk", "out", "xchan.x"] + [f"code{bit}" for bit in range(7)] + ["vref_src"]
+                      + ["xchan.run", "xchan.busy"] + [f"xchan.sel{bit}" for bit in range(7)])
     order = [name for name in order if name in columns]
     with open(path, "w") as handle:
         handle.write(" ".join(["time"] + [f"v({name})" for name in order]) + "\n")
