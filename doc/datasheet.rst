@@ -44,7 +44,7 @@ Keep Vref within 1.5% of its level, or slewing no faster than 5 mV/us, while the
 Performance
 -----------
 
-Every figure on this sheet comes from one run of CI on a clean clone (``signoff run`` on each configuration, commit ea3e87e), unless it says otherwise. The channel's benches simulate every block as transistors and the logic as kit cells, with the ramp and comparator cells from their extracted layouts (capacitance only) and the other blocks as schematics with estimated wire loads. The model's figures come from the model bench of the same run, fitted at each corner from block runs.
+Every figure on this sheet comes from one run of CI on a clean clone (``signoff run`` on each configuration, commit 015cca1), unless it says otherwise. The channel's benches simulate every block as transistors and the logic as kit cells, with the ramp and comparator cells and every kit cell from their extracted layouts (capacitance only) and the other blocks as schematics with estimated wire loads. The model's figures come from the model bench of the same run, fitted at each corner from block runs.
 
 .. list-table:: Main figures
    :header-rows: 1
@@ -53,17 +53,17 @@ Every figure on this sheet comes from one run of CI on a clean clone (``signoff 
      - Limit
      - Typical (tt)
      - Worst corner
-   * - Delay error, worst \|d(n) - d(0) - n T/128\| over the code sequence
+   * - Delay error, worst \|d(n) - d(0) - n T/128\| over codes 0, 16, 48, 80 and 111
      - 2 LSB at tt, 6 LSB at every corner
-     - 0.36 LSB
-     - 3.98 LSB (ff_cold, where code 0 fires at the ramp's start)
+     - 0.39 LSB
+     - 3.71 LSB (ff_cold, where code 0 fires at the ramp's start)
    * - Gain error, codes 16 to 96
      - within ±5%
-     - 0.00%
-     - +1.65% (ff_hot)
+     - +0.03%
+     - +1.62% (ff_hot)
    * - DNL over codes 0 to 111, stepped once a period in one transient
      - 0.5 LSB at tt
-     - 0.16 LSB (INL 0.43 LSB)
+     - 0.14 LSB (INL 0.43 LSB)
      -
    * - Delay sigma at code 96, 30 mismatch samples
      - 0.6 ns at tt
@@ -71,20 +71,20 @@ Every figure on this sheet comes from one run of CI on a clean clone (``signoff 
      -
    * - Delay drift at code 64, -40 to 125 C
      - 15 ps/C
-     - 13.5 ps/C
-     - 14.1 ps/C (ss_cold)
+     - 13.3 ps/C
+     - 14.0 ps/C (ss_cold)
    * - Delay shift at code 64, 1.62 to 1.98 V
      - 0.5 ns
-     - 0.46 ns
-     - 0.71 ns (ss_cold), missed
+     - 0.53 ns, missed
+     - 0.76 ns (ss_cold), missed
    * - Power at 1.8 V, 27 C and 10 MHz
      - 1.1 mW
-     - 0.38 mW
+     - 0.39 mW
      -
    * - Model against the extracted channel at code 96
      - 0.3 ns
-     - -0.18 ns
-     - -0.18 ns (ff_cold)
+     - -0.17 ns
+     - -0.18 ns (ss_hot)
    * - Jitter at code 111, an estimate from .noise
      - 40 ps (stretch)
      - 31.4 ps
@@ -145,14 +145,16 @@ The ramp cell (5170 um2) and the comparator cell (9208 um2) are drawn with Magic
 Logic
 -----
 
-The control logic is 71 kit cells. Its self-checking bench runs seven cases on the RTL and on the gate netlist against a reference model with no failure, and the reset test finds no unknown output. The stock OpenROAD flow routes it with no violation, with a worst setup slack of 3.59 ns and a worst hold slack of 0.107 ns over the slow and fast corners with a 5% derate. The channel's function bench on the routed netlist, with its clock tree and wire loads, gives every code's delay within 0.04 LSB of the synthesised netlist at tt, except code 0 right after code 111, which comes 0.10 ns later (``make func-routed``). A ramp that has not fired by the rising edge, or a register B that has not taken the sampled code by then, holds the ramp for that period, so a fire within about a nanosecond of the edge loses that period's out edge.
+The control logic is 70 kit cells. Its self-checking bench runs eight cases on the RTL and on the gate netlist against a reference model with no failure, and the reset test finds no unknown output. The stock OpenROAD flow routes it with no violation, with a worst setup slack of 0.669 ns and a worst hold slack of 0.108 ns over the slow and fast corners with a 5% derate.
+
+The clock generator gives the logic the ramp latch's state twice. Register B takes the next code as busy falls, within a gate delay of fire, and the lost-fire decision samples run, whose fall comes 1.3 to 2.9 ns later to keep its hold margin. After code 111, which fires about 93.8 ns after the rising edge at ss_hot, run falls 97.6 ns after the edge and register B holds the new code 3.58 ns before the next edge. That is the channel's least margin, at ss_hot; at the other corners B holds the new code 5.8 to 8.2 ns ahead. On the routed logic at tt, B's margin is 0.51 ns smaller than on the synthesised logic (``make func-routed``). If run is still high at a rising edge, or register B has not taken the sampled code by then, the logic holds the ramp for the period that starts there, and that period gives no out edge. At ss_hot run falls 2.4 ns before the next edge after code 111, so a fire up to about 2 ns later than code 111's still keeps the next period.
 
 Known limits
 ------------
 
-- The delay at code 64 moves 0.69 to 0.71 ns between 1.62 and 1.98 V at the ss corners, against 0.5 ns, mostly because the comparator's ramp-side capacitance falls with supply.
-- A period at code 0 right after a code-111 period fires up to 1.75 LSB late (ss_hot), because the comparator has only a few nanoseconds to recover after code 111.
+- The delay at code 64 moves 0.53 ns at tt and 0.70 to 0.76 ns at the ss corners between 1.62 and 1.98 V, against 0.5 ns, mostly because the comparator's ramp-side capacitance falls with supply.
+- A period at code 0 right after a code-111 period fires up to 0.62 LSB away from the other code-0 periods (ff_hot), because the comparator has only a few nanoseconds to recover after code 111.
 - At ff_cold the comparator trips on the fired side of code 0's threshold, so code 0 fires at the ramp's start.
-- A step on Vref of more than 1.5% at code 111 gives a short out pulse and a lost period at ss_hot (see Operation). ss_cold and the ff corners have not been run with a Vref step.
-- In a run from zero bias with a 10 us clock stop (schematic blocks), out gave false edges as the bias decayed and for the first edges after the restart.
+- A step on Vref of more than 1.5% at code 111 gives a short out pulse and a lost period at ss_hot (see Operation). ss_cold and the ff corners have not been run with a Vref step, and the step was last run before register B was loaded on busy.
+- In a run from zero bias with a 10 us clock stop (schematic blocks, an earlier commit), out gave false edges as the bias decayed and for the first edges after the restart.
 - The jitter estimate leaves out the ramp's own noise, and exceeds 40 ps at the ff corners.

@@ -61,9 +61,9 @@ The clock generator's bench (clkgen.sp) uses a 20 ps maximum step for its edge p
 Starting state
 --------------
 
-The simulator's operating point of the channel is the loop's zero-current state, so every whole-channel run starts from initial conditions. ``make ic`` (sizing/make_ic.py) settles the current source for 8 us at every process, supply and temperature that a bench visits (the five corners, and each process at the other supply and temperature ends, 13 rows), picks the row by the process, vdd and temperature, and writes the loop's nodes into build/ic/nepramp_ic.spice. The settle bench runs the channel's own clock generator, comparator, ramp and current source (schematics), with the reference and the threshold at the levels that the DAC sets at code 16, which a short operating-point run of the DAC (benches/dac_load.sp) finds first at the same corner. The DAC itself is left out of the settle run, because its decoders made that run take over 10 minutes. The process is read from the kit's oxide-thickness parameter, which differs between ff, tt and ss.
+The simulator's operating point of the channel is the loop's zero-current state, so every whole-channel run starts from initial conditions. ``make ic`` (sizing/make_ic.py) settles the current source for 8 us at every process, supply and temperature that a bench visits (the five corners, and each process at the other supply and temperature ends, 13 rows), picks the row by the process, vdd and temperature, and writes the loop's nodes into build/ic/nepramp_ic.spice. The settle bench runs the channel's own clock generator, comparator, ramp and current source, with the ramp, the comparator and the kit cells extracted as the channel's benches simulate them, and with the reference and the threshold at the levels that the DAC sets at code 16, which a short operating-point run of the DAC (benches/dac_load.sp) finds first at the same corner. The DAC itself is left out of the settle run, because its decoders made that run take over 10 minutes. The process is read from the kit's oxide-thickness parameter, which differs between ff, tt and ss.
 
-A channel starts with its clock low, ph2 high and c2 on x. The settle bench reads every loop node, c2 included, at one moment in that state: 12 ns after ph2 rises, once c2 has shared its charge with x. The table also gives the time from the settle run's falling clock edge to that moment (clock_lead, 13.7 ns at tt), and the channel's first rising edge comes that much earlier than half a period, so its first period runs exactly as the settle run's did. With this start every whole-channel bench's settling error was at most 0.024% at every corner in the last CI run (extracted ramp and comparator), and a plain run at code 16 moved x's mean by 0.006% over 1 us (tt). A mismatch sample starts from its own loop instead (see Mismatch).
+A channel starts with its clock low, ph2 high and c2 on x. The settle bench reads every loop node, c2 included, at one moment in that state: 12 ns after ph2 rises, once c2 has shared its charge with x. The table also gives the time from the settle run's falling clock edge to that moment (clock_lead, 13.7 ns at tt), and the channel's first rising edge comes that much earlier than half a period, so its first period runs exactly as the settle run's did. With this start every whole-channel bench's settling error was at most 0.049% (func at ss_cold) in the CI run of 015cca1 (extracted ramp, comparator and kit cells), and a plain run at code 16 moved x's mean by 0.006% over 1 us (tt). A mismatch sample starts from its own loop instead (see Mismatch).
 
 The same file sets the control logic's flip-flops to the state that they reach once reset has been released and bias_ok has been qualified for 16 periods (arm high, code registers at 0), through the storage nodes of the kit's flip-flops. rst_n then stays high, and a run needs no reset and no 16 qualifying periods, which had cost 1.9 us of every run. The first two periods are not measured, because the first ramp after a long idle fired 0.1 ns later than the next one (func, tt). The startup bench checks bias_ok's timing from zero bias at every corner. ``make restart``, which runs the whole channel from zero bias through reset and the qualification, was last run on the first cut's circuit and has not been run on this one.
 
@@ -136,6 +136,8 @@ The clean-clone run of ``.ci/run`` on commit b52ed58 took 56 minutes on 8 cores,
 In the earlier CI runs the channel cost about 230 wall seconds a simulated microsecond with eight runs sharing the machine (206 for dnl in the b52ed58 run), so dnl's single run of 11.47 us sets the length of CI. Sign-off starts the runs in the order of the specification's rows, so dnl waited 4.6 minutes for func and gain to free a core, and the clock generator's planted fault took another 4 minutes after the last bench. ``make ci`` therefore runs the three configurations side by side. A second clean-clone run with that change, on an otherwise idle machine, took 62 minutes and ended in the same verdicts: ``make all`` took 9.5 minutes, dnl started 14.5 minutes in and ran 44 minutes, and the planted fault took 4 more. dnl's codes stay in one run, because the specification asks for DNL with the code stepped once per period in one transient; CI's length is cut around that run instead. Starting all 13 settle runs of ``make ic`` at once instead of eight took 6.4 minutes (6.5 minutes in a later run), with each run needing 227 CPU s instead of about 200. Against the 8.3 minutes that two waves took in CI that saves about two minutes, so ``make ic`` now starts them all. The gain bench runs two periods at code 96 instead of five (0.67 us, not 0.97 us), because three of its runs are among the first eight that sign-off starts and dnl waits for the third of them to end. ``make ci`` runs the drawn blocks' configurations at nice 10 (with patience 4), so they use the cores that the channel's benches leave idle. With these changes, and with the model, logic, flow and jitter benches added, a clean-clone run of ``.ci/run`` (commit b52ed58, otherwise idle machine) took 56 minutes: ``make all`` and the tests 7.4 minutes, dnl started 2.9 minutes into sign-off and ran 39.4 minutes, and the two planted faults took 5.3 minutes after it. That is under the 60-minute bound and well over the 30-minute aim, and dnl's single run still sets it. The runs measure from each run's third period, against its 31st before the logic started armed; without that the mismatch bench alone would take about as long as the whole run does now.
 
 The clean-clone run of ``.ci/run`` on commit ea3e87e took 32 minutes on an otherwise idle machine. ``make all`` and the tests took about 4 minutes (``make ic`` 2.5), dnl started 4.3 minutes in and ran 1430 s, and the three planted faults took 232 s. Bench wall times in that run (flow/ci_report.py): dnl 1430 s, func 1000 s over 5 runs (212 s the longest), mismatch 2537 s over 30, supply 694 s, gain 547 s, drift 414 s, power 164 s, model 447 s, model_fit 128 s, jitter 167 s, and clkgen, dac, comp, loop and startup 1771 s over 25 runs. The machine ran these benches about twice as fast as in the runs above (plain whole-channel runs of the Vref step cost 93 to 115 CPU s a simulated microsecond, against about 206 wall s for dnl in the b52ed58 run), so these times are not comparable with them. The logic grew from 57 to 71 cells with the stale-B decision, about 6% more devices in the channel, so on the slower machine dnl alone would take about 42 minutes and CI about 58 minutes, close to the 60-minute bound.
+
+The clean-clone run of ``.ci/run`` on commit 015cca1, with every kit cell extracted and the settle runs on the extracted ramp and comparator, took 59 minutes (58.5) on 8 cores, with one plain run of func on the routed logic at nice 15 beside it. ``make all`` and the tests took about 12 minutes, most of it ``make ic``, whose settle runs now simulate the extracted comparator. dnl started 12.3 minutes in and ran 2310 s, and the three planted faults took 459 s after it. Bench wall times in that run (flow/ci_report.py): dnl 2310 s, func 1981 s over 5 runs (411 s the longest), mismatch 4255 s over 30, supply 1264 s, gain 893 s, drift 769 s, power 298 s, model 1081 s, model_fit 277 s, jitter 556 s, clkgen 1083 s, dac 1405 s, comp 835 s, loop 136 s, startup 306 s, and flow 132 s. dnl ran 62% longer than in the run of ea3e87e (1430 s). The extracted kit cells are the main change to its netlist, and the machine's speed was not compared between the two runs. That leaves CI 1.5 minutes inside the 60-minute bound, so any further whole-channel cost has to be paid for elsewhere, first in ``make ic`` and dnl's start.
 
 Design failures
 ---------------
@@ -262,6 +264,17 @@ Code 0 right after code 111
 
 Code 0 fires at the ramp's start at ff_cold
    The output stage trips 0.2 to 0.3 V above the third stage's balance, so its input-referred trip sits a few millivolts on the fired side, and in the drawn cell at ff_cold it reaches about 8 mV. Code 0 rests only 7.9 mV below its tap (8.3 mV, with the ramp held at 0.4 mV), so at ff_cold fire is already high when the ramp starts and code 0 comes out 0.69 ns after the clock instead of about 3.1 ns (func and plain channel runs, drawn comparator). Codes from 1 up rest 12 mV or more below their taps and are not affected. A pull-down of twice the width (W = 6 um) put code 0 back at 3.7 ns but slowed the comparator by 0.7 to 0.8 ns at tt and ss_hot, which temp_drift cannot afford (plain channel runs, drawn cell with the device edited). Open.
+
+Register B loaded too late after code 111
+   With the kit cells simulated from the kit's plain netlists, func kept every out edge at every corner. With each kit cell's extracted netlist in the clock generator, the DAC and the logic, func at ss_hot lost the out edge of the code-0 period right after code 111 and of the code-16 period right after code 127 (bad_periods 2, signoff sim of func before the fix, extracted ramp, comparator and kit cells; tt kept every edge). Register B loaded on the fall of run, which the run RC delays as much as its rise. At ss_hot run falls 97.6 ns after the edge after code 111 (func after the fix, which leaves run as it was), and B takes about 1.6 ns from its load clock to the sel pins, so B changed within a nanosecond of the next edge, the stale test had not settled when lost_rise sampled it, and force held the next ramp.
+
+   A run that falls with q (run = q AND qe) would load B about 2.8 ns sooner, but run's fall would then follow q by 0.2 ns (busy's delay in the clkgen bench at tt), under the 1 ns of run_hold_margin, so it was not built. A fall delay of kit delay cells that keeps 1 ns at the fast corner (three dlygate4sd3_1 and an and2, plain runs of that chain with extracted cells) gave 1.3 ns at ff_cold and 2.1 ns at ss_hot, about 0.7 ns sooner than the RC at ss_hot, which left too little for the routed logic, so it was not built either. The clock generator now gives the logic a second copy of the ramp latch, busy = q AND qe, which rises with run and falls 0.20 ns after q (clkgen bench, tt). B loads on NOT(clk OR busy), and lost_rise still samples run, whose hold margin is unchanged. After the fix busy falls at most 94.8 ns after the edge, B holds the new code 3.58 to 8.21 ns before the next edge (ss_hot to ff_cold), and func keeps every edge at every corner (CI run of 015cca1). On the routed logic at tt B's margin is 6.04 ns, 0.51 ns less than on the synthesised logic (``make func-routed``, plain run of 015cca1).
+
+Channel loop settles away from the settle table with extracted cells
+   With the extracted kit cells in the channel and the settle runs still on the schematic ramp and comparator, func's settling error at ss_cold read 0.067% against the 0.05% row, because x's mean fell steadily over the run (signoff sim of func, ss_cold). The settle runs of ``make ic`` now simulate the extracted ramp, comparator and kit cells, as the channel's benches do, and the same run read 0.049% at ss_cold and 0.036% at tt. What remains is not only drift. x's mean dips about 0.03% below the periods around it in the second code-0 period after a code-111 period (tt and ss_cold), and func now ends on code 16 after code 127 rather than on code 0, so its first and last periods run different codes.
+
+Supply shift at tt with extracted kit cells
+   With every kit cell extracted, the supply bench at tt read 0.53 ns against the 0.5 ns row, where the kit's plain cell netlists had given 0.46 ns (CI of ea3e87e). The same commit's supply bench at tt with plain cells read 0.47 ns and with extracted ones 0.53 ns (signoff sim of supply, tt): fire to out moved from -0.07 to -0.10 ns and vth from -0.02 to -0.04 ns, while the slope's part stayed at -0.40 ns. The two parts that moved run through the out latch's gates and the DAC's decoders, whose cells now carry their own wiring, and they were not split further. supply_shift stays open, now at tt as well as at the ss corners.
 
 Loop current moved with supply
    The supply shift at code 64 (0.93 ns at tt from 1.62 to 1.98 V, 0.25 ns step) was taken apart by the supply bench's parts: the ramp's slope rose 1.75% (-0.91 ns), its start moved -1.4 mV (+0.25 ns), and the comparator (-0.16 ns), clk to rst_g (-0.08 ns) and vth (-0.03 ns) made the rest. A settle run with current probes in the ramp cell split the slope's change into the loop current (+0.83%), the mirror's output against its reference in the slope window (+0.09%) and the ramp node's capacitance with the comparator on it (-0.60%, none without it). The loop current moved because each Csc trails x by Csc*dx/dt*Ron when it leaves x, and Ron of the W = 1 um x-side switch falls with supply (1 to 3 kOhm). The x-side switches are now W = 5 um, which balances the remaining lag against the emptying switch's channel charge: the loop current moves -0.06% (tt), +0.06% (ss_cold) and -0.11% (ff_hot) from 1.62 to 1.98 V, against +0.83%, +1.51% and about +0.8% with W = 1 um (settle runs with probes; W = 3, 4 and 6 um gave +0.13, +0.02 and -0.12% at tt).
@@ -407,15 +420,15 @@ In signoff sim of the jitter bench at each corner (extracted comparator, string 
 Control logic
 -------------
 
-The logic bench (flow/ctrl_bench.py) runs seven cases in Icarus on the RTL and on the synthesised netlist with the kit's functional cell models, and compares sel, selb, arm and force_reset with a reference model written apart from the RTL (rtl/tb/nepramp_ctrl_model.sv) at six points in every period. A stand-in for the clock generator raises run 3 ns after each rising edge and drops it 4 ns after the code's crossing, or where a case says. The cases are the first period after reset, a code sequence, run's fall swept from 2 ns before to 2 ns after the rising edge, a lost fire at code 111, codes 112 to 127, bias_ok lost for three periods and for one, and rst_n asserted mid-period. Where run falls exactly at the edge, the model keeps both legal outcomes until a check picks one.
+The logic bench (flow/ctrl_bench.py) runs eight cases in Icarus on the RTL and on the synthesised netlist with the kit's functional cell models, and compares sel, selb, arm and force_reset with a reference model written apart from the RTL (rtl/tb/nepramp_ctrl_model.sv) at six points in every period. A stand-in for the clock generator raises run and busy 3 ns after each rising edge, drops run 4 ns after the code's crossing, or where a case says, and drops busy 2 ns before run. The cases are the first period after reset, a code sequence, run's fall swept from 2 ns before to 2 ns after the rising edge, busy's fall swept the same way, a lost fire at code 111, codes 112 to 127, bias_ok lost for three periods and for one, and rst_n asserted mid-period. Where busy or run falls within 1 ns before the edge, the model keeps both legal outcomes until a check picks one.
 
 The first cut of the logic failed 3 checks, all on the RTL and all in the sweep (signoff sim of ctrl_bench, 0.8 CPU s). When run fell exactly at the rising clk edge, lost_rise sampled it low, so force stayed low, but load_clk = NOT(clk OR run) had a pulse of zero width and register B did not load. The next ramp then ran the code from two periods back (sel 60 where 16 was expected at 10508 ns). In silicon this is a window about one minimum pulse width wide before the edge, where B's load pulse is a runt while force stays low. The gate-level run passed only because the kit's functional models have zero-delay gates and no pulse-width checks.
 
-The lost-fire decision now asks whether B is stale rather than whether run is high. At each rising edge lost_rise samples run OR (B differs from the clamped code A that it would load), so a runt load that leaves any bit of B behind raises force, the ramp is held for that period and B loads at the falling edge as after any lost fire. A first fix that counted B's loads with a toggle flip-flop was dropped, because a load that completes just after the edge is counted in the next period and raised a second, false force (gate view, run falling 1 ns before the edge). The comparison costs ten cells (71 in all). The bench's reference model follows three outcomes where run falls within 1 ns before the edge (the gate view's flip-flop delay): taken before the edge, after it, or before it for B and after it for the decision. With that the bench passes all seven cases on the RTL and the gate netlist (0 failures, signoff sim of ctrl_bench). The same bench on the first cut's RTL still reads 3 failures, and the planted clamp fault raises them to 458.
+The lost-fire decision asks whether B is stale rather than whether run is high. At each rising edge lost_rise samples run OR (B differs from the clamped code A that it would load), so a runt load that leaves any bit of B behind raises force, the ramp is held for that period and B loads at the falling edge as after any lost fire. A first fix that counted B's loads with a toggle flip-flop was dropped, because a load that completes just after the edge is counted in the next period and raised a second, false force (gate view, run falling 1 ns before the edge). The comparison costs ten cells. Register B now loads on busy rather than run (see Register B loaded too late after code 111), so the reference model follows two outcomes where either falls within 1 ns before the edge (the gate view's flip-flop delay): taken before the edge or after it. The bench passes all eight cases on the RTL and the gate netlist (0 failures, plain run of flow/ctrl_bench.py), and the same bench on an RTL copy that loads B on run instead reads 18 failures, all in the run sweep. The first cut's RTL and the planted clamp fault were last run against the three-outcome model (3 and 458 failures).
 
 The reset test (flow/ctrl_reset.py) starts every register and input at X, asserts rst_n, and counts unknown output bits with clk unknown, toggling, and with the other inputs high, low and floating: 0 on the RTL and on the gate netlist. With reset never asserted it counts 16, so it sees X.
 
-The flow (flow/ctrl_flow.py) runs the stock ORFS flow on the RTL for sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries and a 5% derate, and times the routed result with its extracted parasitics in OpenSTA, one corner at a time. run's minimum delay from clk is 2.6 ns, from the clock generator bench at ff_cold and ff_hot (2.69 ns, CI run of 2001564), and its maximum 95 ns, after code 111 fires. Register B's load clock is a generated clock on the gate that joins clk and run. The worst setup slack is 3.59 ns (slow corner, run into lost_rise through the stale test), the worst hold slack 0.107 ns (fast corner, reset_sync), with no routing or antenna violation (plain run of flow/ctrl_flow.py on the present RTL). The first cut's logic had 4.45 ns of setup slack.
+The flow (flow/ctrl_flow.py) runs the stock ORFS flow on the RTL for sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries and a 5% derate, and times the routed result with its extracted parasitics in OpenSTA, one corner at a time. The minimum delay of run and busy from clk is 2.6 ns, from the clock generator bench at ff_cold and ff_hot (2.69 ns, CI run of 2001564). Their maxima, 98 ns for run and 95.5 ns for busy, come from func at every corner: after code 111 run falls at most 97.6 ns and busy 94.8 ns after the edge, both at ss_hot (signoff sim of func with the extracted ramp, comparator and kit cells), and the project rows run_fall and busy_fall hold every corner to the SDC's figures. Register B's load clock is a generated clock on the gate that joins clk and busy. OpenSTA takes that clock's edge from clk's falling edge, so it does not time B's load after busy's fall; b_load_margin, read in func, covers that path instead. The worst setup slack is 0.669 ns (slow corner, run into lost_rise through the stale test), the worst hold slack 0.108 ns (fast corner), with no routing or antenna violation (plain run of flow/ctrl_flow.py on the present RTL). With run's maximum at 95 ns the earlier logic had 3.59 ns of setup slack.
 
 ``make func-routed`` (flow/func_routed.py) runs func at tt on the routed logic instead of the synthesised netlist. The flow's netlist with its clock tree and buffers is turned into a subcircuit of kit cells, each routed net's capacitance from the flow's SPEF is lumped to vss (121 nets, 223 fF), and its 26 flip-flops start in the same armed state as the synthesised netlist's, named by their instances because the flow moves some Q outputs onto buffered nets (arm's flip-flop drives net11). The ramp and comparator are extracted. Against ``signoff sim`` of func at tt on the synthesised netlist, every code's delay agrees within 0.04 LSB, no period misses its edge, and the settling error is 0.019% (0.020%). Only code 0 right after code 111 differs by more, firing 0.10 ns later (reset_memory 0.223 against 0.358 LSB, repeat_spread 0.232 against 0.365 LSB). The routed logic's input and output buffers move register B's load 0.58 ns later, so vth stays at tap 113 a little longer while the ramp is emptied, the comparator is held overdriven for longer and trips later, closer to a normal code 0. Runs at a 0.125 ns step and trtol = 1 gave the same difference, and put the other differences of about 0.06 LSB down to the bench's step. With two clock buffers in place of 26 flip-flop clocks on clk, clk rises in 182 ps instead of 208 ps and every other period comes 3 to 5 ps earlier (282 CPU s for the routed run).
 

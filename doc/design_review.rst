@@ -126,7 +126,7 @@ Second review
    * - First period after reset uses code 0
      - B loaded only after a fire keeps its reset value into the first ramp
      - Serious
-     - B is clocked by the fall of (clk OR run), so it loads in every period where the ramp does not run, reset included
+     - B is clocked by the fall of (clk OR busy), so it loads in every period where the ramp does not run, reset included
      - ctrl_bench case first_period_after_reset, where the first armed period must run the code at the pins, passes on the RTL and the gate netlist. The channel benches start after 16 qualified periods.
 
 Third review
@@ -178,6 +178,11 @@ The third reading took the first cut's corner runs case by case. Each case below
      - Serious
      - The comparator's first pair reworked against the offset budget
      - settle prints ramp_extra_ff, the ramp node's capacitance beyond Cr, and dnl prints INL over all 112 codes
+   * - B loaded late after code 111
+     - Extracted kit cells, ss_hot: B loaded on run's delayed fall, and the next period lost its edge
+     - Serious
+     - B loads on busy, which falls promptly
+     - func, function_edges and b_load_margin
 
 Review of the changed plan
 --------------------------
