@@ -67,7 +67,7 @@ xrep qe qr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 xrd qe vss vss vdd vdd run sky130_fd_sc_hd__buf_2 $ flip-flop input of the logic plus wire
 
 * busy, the ramp latch state with run's delayed rise and a prompt fall
-* Register B loads as busy falls. Loading it on run's delayed fall left it 1.3 ns short of the next edge
+* Register B loads as busy falls. Loaded on run's delayed fall, it changed too close to the next edge
 * after code 111 at ss_hot, and the stale test then raised force and lost that period.
 xbusy q qe vss vss vdd vdd busy sky130_fd_sc_hd__and2_1 $ load-clock gate of the logic plus wire
 

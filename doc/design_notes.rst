@@ -266,7 +266,7 @@ Code 0 fires at the ramp's start at ff_cold
    The output stage trips 0.2 to 0.3 V above the third stage's balance, so its input-referred trip sits a few millivolts on the fired side, and in the drawn cell at ff_cold it reaches about 8 mV. Code 0 rests only 7.9 mV below its tap (8.3 mV, with the ramp held at 0.4 mV), so at ff_cold fire is already high when the ramp starts and code 0 comes out 0.69 ns after the clock instead of about 3.1 ns (func and plain channel runs, drawn comparator). Codes from 1 up rest 12 mV or more below their taps and are not affected. A pull-down of twice the width (W = 6 um) put code 0 back at 3.7 ns but slowed the comparator by 0.7 to 0.8 ns at tt and ss_hot, which temp_drift cannot afford (plain channel runs, drawn cell with the device edited). Open.
 
 Register B loaded too late after code 111
-   With the kit cells simulated from the kit's plain netlists, func kept every out edge at every corner. With each kit cell's extracted netlist in the clock generator, the DAC and the logic, func at ss_hot lost the out edge of the code-0 period right after code 111 and of the code-16 period right after code 127 (bad_periods 2, signoff sim of func before the fix, extracted ramp, comparator and kit cells; tt kept every edge). Register B loaded on the fall of run, which the run RC delays as much as its rise. At ss_hot run falls 97.6 ns after the edge after code 111 (func after the fix, which leaves run as it was), and B takes about 1.6 ns from its load clock to the sel pins, so B changed within a nanosecond of the next edge, the stale test had not settled when lost_rise sampled it, and force held the next ramp.
+   With the kit cells simulated from the kit's plain netlists, func kept every out edge at every corner. With each kit cell's extracted netlist in the clock generator, the DAC and the logic, func at ss_hot lost the out edge of the code-0 period right after code 111 and of the code-16 period right after code 127 (bad_periods 2, signoff sim of func before the fix, extracted ramp, comparator and kit cells; tt kept every edge). Register B loaded on the fall of run, which the run RC delays as much as its rise. At ss_hot run falls 97.6 ns after the edge after code 111 (func after the fix, which leaves run as it was), and B takes about 1.6 ns from its load clock to the sel pins, so B changed an estimated 0.8 ns before the next edge, the stale test had not settled when lost_rise sampled it, and force held the next ramp.
 
    A run that falls with q (run = q AND qe) would load B about 2.8 ns sooner, but run's fall would then follow q by 0.2 ns (busy's delay in the clkgen bench at tt), under the 1 ns of run_hold_margin, so it was not built. A fall delay of kit delay cells that keeps 1 ns at the fast corner (three dlygate4sd3_1 and an and2, plain runs of that chain with extracted cells) gave 1.3 ns at ff_cold and 2.1 ns at ss_hot, about 0.7 ns sooner than the RC at ss_hot, which left too little for the routed logic, so it was not built either. The clock generator now gives the logic a second copy of the ramp latch, busy = q AND qe, which rises with run and falls 0.20 ns after q (clkgen bench, tt). B loads on NOT(clk OR busy), and lost_rise still samples run, whose hold margin is unchanged. After the fix busy falls at most 94.8 ns after the edge, B holds the new code 3.58 to 8.21 ns before the next edge (ss_hot to ff_cold), and func keeps every edge at every corner (CI run of 015cca1). On the routed logic at tt B's margin is 6.04 ns, 0.51 ns less than on the synthesised logic (``make func-routed``, plain run of 015cca1).
 
