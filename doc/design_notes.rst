@@ -137,7 +137,7 @@ In the earlier CI runs the channel cost about 230 wall seconds a simulated micro
 
 The clean-clone run of ``.ci/run`` on commit ea3e87e took 32 minutes on an otherwise idle machine. ``make all`` and the tests took about 4 minutes (``make ic`` 2.5), dnl started 4.3 minutes in and ran 1430 s, and the three planted faults took 232 s. Bench wall times in that run (flow/ci_report.py): dnl 1430 s, func 1000 s over 5 runs (212 s the longest), mismatch 2537 s over 30, supply 694 s, gain 547 s, drift 414 s, power 164 s, model 447 s, model_fit 128 s, jitter 167 s, and clkgen, dac, comp, loop and startup 1771 s over 25 runs. The machine ran these benches about twice as fast as in the runs above (plain whole-channel runs of the Vref step cost 93 to 115 CPU s a simulated microsecond, against about 206 wall s for dnl in the b52ed58 run), so these times are not comparable with them. The logic grew from 57 to 71 cells with the stale-B decision, about 6% more devices in the channel, so on the slower machine dnl alone would take about 42 minutes and CI about 58 minutes, close to the 60-minute bound.
 
-The clean-clone run of ``.ci/run`` on commit 015cca1, with every kit cell extracted and the settle runs on the extracted ramp and comparator, took 59 minutes (58.5) on 8 cores, with one plain run of func on the routed logic at nice 15 beside it. ``make all`` and the tests took about 12 minutes, most of it ``make ic``, whose settle runs now simulate the extracted comparator. dnl started 12.3 minutes in and ran 2310 s, and the three planted faults took 459 s after it. Bench wall times in that run (flow/ci_report.py): dnl 2310 s, func 1981 s over 5 runs (411 s the longest), mismatch 4255 s over 30, supply 1264 s, gain 893 s, drift 769 s, power 298 s, model 1081 s, model_fit 277 s, jitter 556 s, clkgen 1083 s, dac 1405 s, comp 835 s, loop 136 s, startup 306 s, and flow 132 s. dnl ran 62% longer than in the run of ea3e87e (1430 s). The extracted kit cells are the main change to its netlist, and the machine's speed was not compared between the two runs. That leaves CI 1.5 minutes inside the 60-minute bound, so any further whole-channel cost has to be paid for elsewhere, first in ``make ic`` and dnl's start.
+The clean-clone run of ``.ci/run`` on commit 015cca1, with every kit cell extracted and the settle runs on the extracted ramp and comparator, took 59 minutes (58.5) on 8 cores, with one plain run of func on the routed logic at nice 15 beside it. ``make all`` and the tests took about 12 minutes, most of it ``make ic``, whose settle runs now simulate the extracted comparator. dnl started 12.3 minutes in and ran 2310 s, and the three planted faults took 459 s after it. Bench wall times in that run (flow/ci_report.py): dnl 2310 s, func 1981 s over 5 runs (411 s the longest), mismatch 4255 s over 30, supply 1264 s, gain 893 s, drift 769 s, power 298 s, model 1081 s, model_fit 277 s, jitter 556 s, clkgen 1083 s, dac 1405 s, comp 835 s, loop 136 s, startup 306 s, and flow 132 s. dnl ran 62% longer than in the run of ea3e87e (1430 s). The extracted kit cells are the main change to its netlist, and the machine's speed was not compared between the two runs. That left CI 1.5 minutes inside the 60-minute bound. A clean-clone run of commit c149c79, whose changes since 015cca1 are documents and a comment, took 31 minutes (1866 s) on an otherwise idle machine: ``make all`` and the tests 3.4 minutes, dnl 1298 s, and the three planted faults 263 s; ``make datasheet`` on it wrote tables and plots byte-identical to those of the 015cca1 run. Bench wall times in that run: func 1075 s over 5 runs (231 s the longest), mismatch 2268 s over 30, supply 615 s, gain 481 s, drift 357 s, power 154 s, model 458 s, model_fit 100 s, jitter 163 s, clkgen 511 s, dac 470 s, comp 260 s, loop 75 s, startup 181 s, and flow 72 s. The same netlists ran dnl 1.8 times as fast as in the 015cca1 run, so that run's length came from the machine and what shared it, not from the channel; on the slower machine any further whole-channel cost still has to be paid for elsewhere, first in ``make ic`` and dnl's start.
 
 Design failures
 ---------------

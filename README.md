@@ -50,7 +50,7 @@ The OTA and comparator input pairs are pfet_01v8_lvt rather than pfet_01v8, beca
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 015cca1 (59 minutes on 8 cores), whose `signoff run signoff/nepramp.toml` measures every row at every corner and ended in SIGNOFF OPEN, with every failing item in `signoff/pending`. The whole-channel figures are of the channel with every block as transistors, the logic and the other kit cells from their own extracted layouts, and the ramp and comparator cells as their extracted layouts (C only); the other blocks are schematics with estimated wire loads. Every whole-channel run starts from its own settled loop and held its settling error within 0.049%, and each mismatch sample starts from its own loop. The model's figures come from the model bench of the same run. doc/datasheet.rst gives every row at every corner, with the curves.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 015cca1 (59 minutes on 8 cores; a clean-clone run of c149c79, which changed documents and a comment alone, took 31 minutes on an otherwise idle machine and wrote the same datasheet tables and plots, byte for byte), whose `signoff run signoff/nepramp.toml` measures every row at every corner and ended in SIGNOFF OPEN, with every failing item in `signoff/pending`. The whole-channel figures are of the channel with every block as transistors, the logic and the other kit cells from their own extracted layouts, and the ramp and comparator cells as their extracted layouts (C only); the other blocks are schematics with estimated wire loads. Every whole-channel run starts from its own settled loop and held its settling error within 0.049%, and each mismatch sample starts from its own loop. The model's figures come from the model bench of the same run. doc/datasheet.rst gives every row at every corner, with the curves.
 
 | Row | Limit | Figure (extracted ramp, comparator and kit cells, other blocks schematic) | Status |
 |---|---|---|---|
