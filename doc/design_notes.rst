@@ -428,7 +428,7 @@ The lost-fire decision asks whether B is stale rather than whether run is high. 
 
 The reset test (flow/ctrl_reset.py) starts every register and input at X, asserts rst_n, and counts unknown output bits with clk unknown, toggling, and with the other inputs high, low and floating: 0 on the RTL and on the gate netlist. With reset never asserted it counts 16, so it sees X.
 
-The flow (flow/ctrl_flow.py) runs the stock ORFS flow on the RTL for sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries and a 5% derate, and times the routed result with its extracted parasitics in OpenSTA, one corner at a time. The minimum delay of run and busy from clk is 2.6 ns, from the clock generator bench at ff_cold and ff_hot (2.69 ns, CI run of 2001564). Their maxima, 98 ns for run and 95.5 ns for busy, come from func at every corner: after code 111 run falls at most 97.6 ns and busy 94.8 ns after the edge, both at ss_hot (signoff sim of func with the extracted ramp, comparator and kit cells), and the project rows run_fall and busy_fall hold every corner to the SDC's figures. Register B's load clock is a generated clock on the gate that joins clk and busy. OpenSTA takes that clock's edge from clk's falling edge, so it does not time B's load after busy's fall; b_load_margin, read in func, covers that path instead. The worst setup slack is 0.669 ns (slow corner, run into lost_rise through the stale test), the worst hold slack 0.108 ns (fast corner), with no routing or antenna violation (plain run of flow/ctrl_flow.py on the present RTL). With run's maximum at 95 ns the earlier logic had 3.59 ns of setup slack.
+The flow (flow/ctrl_flow.py) runs the stock ORFS flow on the RTL for sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries and a 5% derate, and times the routed result with its extracted parasitics in OpenSTA, one corner at a time. The minimum delay of run and busy from clk is 2.6 ns, under run's least rise in the clock generator bench at ff_cold and ff_hot (2.69 ns, CI run of 2001564); busy rises from 8 ps before to 95 ps after run, and at least 2.97 ns after clk (func at every corner, clean-clone CI run of c149c79). Their maxima, 98 ns for run and 95.5 ns for busy, come from func at every corner: after code 111 run falls at most 97.6 ns and busy 94.8 ns after the edge, both at ss_hot (signoff sim of func with the extracted ramp, comparator and kit cells), and the project rows run_fall and busy_fall hold every corner to the SDC's figures. Register B's load clock is a generated clock on the gate that joins clk and busy. OpenSTA takes that clock's edge from clk's falling edge, so it does not time B's load after busy's fall; b_load_margin, read in func, covers that path instead. The worst setup slack is 0.669 ns (slow corner, run into lost_rise through the stale test), the worst hold slack 0.108 ns (fast corner), with no routing or antenna violation (plain run of flow/ctrl_flow.py on the present RTL). With run's maximum at 95 ns the earlier logic had 3.59 ns of setup slack.
 
 ``make func-routed`` (flow/func_routed.py) runs func at tt on the routed logic instead of the synthesised netlist. The flow's netlist with its clock tree and buffers is turned into a subcircuit of kit cells, each routed net's capacitance from the flow's SPEF is lumped to vss (121 nets, 223 fF), and its 26 flip-flops start in the same armed state as the synthesised netlist's, named by their instances because the flow moves some Q outputs onto buffered nets (arm's flip-flop drives net11). The ramp and comparator are extracted. Against ``signoff sim`` of func at tt on the synthesised netlist, every code's delay agrees within 0.04 LSB, no period misses its edge, and the settling error is 0.019% (0.020%). Only code 0 right after code 111 differs by more, firing 0.10 ns later (reset_memory 0.223 against 0.358 LSB, repeat_spread 0.232 against 0.365 LSB). The routed logic's input and output buffers move register B's load 0.58 ns later, so vth stays at tap 113 a little longer while the ramp is emptied, the comparator is held overdriven for longer and trips later, closer to a normal code 0. Runs at a 0.125 ns step and trtol = 1 gave the same difference, and put the other differences of about 0.06 LSB down to the bench's step. With two clock buffers in place of 26 flip-flop clocks on clk, clk rises in 182 ps instead of 208 ps and every other period comes 3 to 5 ps earlier (282 CPU s for the routed run).
 

@@ -16,7 +16,8 @@ set_input_delay -clock clk -max 50.0 $code_ports
 set_input_delay -clock clk -min 10.0 $code_ports
 
 # Constrain run and busy from the clock generator
-# Both rise at least 2.6 ns after clk (clkgen bench at ff_cold and ff_hot, 1.98 V: 2.69 ns). After code 111
+# run rises at least 2.6 ns after clk (clkgen bench at ff_cold and ff_hot, 1.98 V: 2.69 ns), and busy within
+# 0.1 ns of it (func at every corner: at least 2.97 ns after clk). After code 111
 # fires, busy falls by 95.5 ns and run by 98 ns (func at ss_hot: 94.8 and 97.6 ns, the channel's rows run_fall
 # and busy_fall hold every corner to these). Later than that is a lost fire, which the logic samples on purpose.
 set_input_delay -clock clk -max 98.0 [get_ports run]
