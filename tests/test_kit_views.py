@@ -1,6 +1,5 @@
 """Tests of the block views with extracted kit cells"""
 
-import re
 import sys
 import tomllib
 from pathlib import Path
@@ -11,8 +10,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "flow"))
 
 import kit_views  # noqa: E402
-
-KIT_CELL = re.compile(r"sky130_fd_sc_hd__\w+")
 
 
 def test_kit_cells_of_a_netlist():
